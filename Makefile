@@ -31,7 +31,7 @@ check: deps all
 	for config in $(CONFIGS); do \
 	  echo "=== signoff run $$config"; \
 	  signoff run $$config || status=1; \
-	  python3 -m fastpole.runtimes build/signoff/$$(basename $$config .toml)/report.json || status=1; \
+	  python3 -m fastpole.runtimes $$config build/signoff/$$(basename $$config .toml) || status=1; \
 	done; \
 	echo "=== tests"; \
 	python3 -m pytest -q tests || status=1; \

@@ -1,33 +1,160 @@
-"""Wall time of each bench run of a sign-off, from its run folder's file times."""
+"""Wall time and outcome of each bench run of a sign-off, read from its run folders."""
 
+import json
+import math
+import re
+import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
+CLOSING = "Simulation executed from .control section"
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eEinfa]+)\s*$", re.MULTILINE)
+TIMED_OUT = re.compile(r"had not finished after [0-9.]+ minutes[^;]*; see \S*?spec/(\w+)/")
 
-def runtimes(report):
-    folder = Path(report).parent / "spec"
+
+class RuntimeTableError(ValueError):
+    """A configuration or run folder that cannot give the table."""
+
+
+# CONFIGURATION
+
+def load_config(path):
+    """Benches and rows of a configuration, with its included files."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeTableError(f"{path}: missing")
+    try:
+        config = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise RuntimeTableError(f"{path}: {error}") from error
+    benches = {bench["name"]: bench for bench in config.get("bench", [])}
+    rows = list(config.get("spec", []))
+    include = config.get("include")
+    if include:
+        included = Path(include)
+        if not included.is_absolute():
+            included = _root_of(path) / included
+        extra_benches, extra_rows = load_config(included)
+        benches |= extra_benches
+        rows += extra_rows
+    return benches, rows
+
+
+def _root_of(config):
+    """The project root: configurations live in signoff/ beneath it."""
+    return config.resolve().parent.parent
+
+
+def needed_figures(rows, bench, corner, sampled):
+    """Figures that a run of bench at corner must print, for plain runs or mismatch samples."""
+    names = set()
+    for row in rows:
+        owner, _, figure = row.get("figure", "").partition(".")
+        if owner != bench or bool(row.get("samples")) != sampled:
+            continue
+        if "corners" in row and corner not in row["corners"]:
+            continue
+        names.add(figure)
+    return names
+
+
+# RUN FOLDERS
+
+def birth_time(path):
+    """Creation time of a file, where the file system keeps one; else its change time."""
+    result = subprocess.run(["stat", "-c", "%W", str(path)], capture_output=True, text=True)
+    try:
+        born = int(result.stdout.strip())
+    except ValueError:
+        born = 0
+    return float(born) if result.returncode == 0 and born > 0 else path.stat().st_ctime
+
+
+def printed_figures(texts):
+    names = set()
+    for text in texts:
+        for name, value in FIGURE.findall(text):
+            try:
+                number = float(value)
+            except ValueError:
+                continue
+            if math.isfinite(number):
+                names.add(name)
+    return names
+
+
+def run_outcome(folder, bench, rows, timed_out_benches):
+    """(seconds, status) of one run folder. The log is created when the run takes its core."""
+    corner, sampled = folder.name.split("_sample_")[0], "_sample_" in folder.name
+    deck = (folder / "run.log").is_file()
+    log = folder / ("run.log" if deck else "command.log")
+    if not log.is_file():
+        return math.nan, "not started"
+    logs = [log] + [extra for extra in (folder / "post.log",) if extra.is_file()]
+    texts = [path.read_text(errors="replace") for path in logs]
+    start = birth_time(log)
+    seconds = max(path.stat().st_mtime for path in logs) - start
+    missing = needed_figures(rows, bench["name"], corner, sampled) - printed_figures(texts)
+    if not missing:
+        return seconds, "ok"
+
+    # A killed run writes nothing more, so its log cannot give its time: the time-out stands in.
+    if deck and CLOSING in texts[0]:
+        return seconds, "no value: " + ", ".join(sorted(missing))
+    if bench["name"] in timed_out_benches:
+        return 60.0 * bench.get("minutes", math.nan), "time-out, no value"
+    return seconds, "stopped, no value: " + ", ".join(sorted(missing))
+
+
+def timed_out_benches(report):
+    """Benches that the report names in a time-out."""
+    path = Path(report)
+    if not path.is_file():
+        raise RuntimeTableError(f"{path}: missing")
+    try:
+        data = json.loads(path.read_text())
+    except ValueError as error:
+        raise RuntimeTableError(f"{path}: not JSON ({error})") from error
+    names = set()
+    for item in data.get("checks", {}).get("spec", {}).get("items", []):
+        names.update(TIMED_OUT.findall(item.get("text", "")))
+    return names
+
+
+def runtimes(config, out):
+    """Rows of (bench, run, seconds, status) for every run folder of a sign-off's spec check."""
+    benches, rows = load_config(config)
+    out = Path(out)
+    folder = out / "spec"
     if not folder.is_dir():
-        raise FileNotFoundError(f"no run folders under {folder}")
-    rows = []
-    for deck in sorted(folder.glob("*/*/run.sp")):
-        log = deck.with_name("run.log")
-        seconds = log.stat().st_mtime - deck.stat().st_mtime if log.exists() else float("nan")
-        rows.append((deck.parent.parent.name, deck.parent.name, seconds))
-    return rows
+        raise RuntimeTableError(f"no run folders under {folder}")
+    stopped = timed_out_benches(out / "report.json")
+    table = []
+    for run in sorted(path for path in folder.glob("*/*") if path.is_dir()):
+        bench = benches.get(run.parent.name)
+        if bench is None:
+            raise RuntimeTableError(f"{run}: no bench {run.parent.name} in {config}")
+        seconds, status = run_outcome(run, bench, rows, stopped)
+        table.append((bench["name"], run.name, seconds, status))
+    if not table:
+        raise RuntimeTableError(f"no run folders under {folder}")
+    return table
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m fastpole.runtimes build/signoff/NAME/report.json", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: python3 -m fastpole.runtimes signoff/NAME.toml build/signoff/NAME", file=sys.stderr)
         return 2
     try:
-        rows = runtimes(argv[1])
-    except FileNotFoundError as error:
+        table = runtimes(argv[1], argv[2])
+    except (RuntimeTableError, OSError) as error:
         print(f"runtimes: {error}", file=sys.stderr)
         return 1
-    print(f"{'bench':16} {'run':24} {'seconds':>8}")
-    for bench, run, seconds in rows:
-        print(f"{bench:16} {run:24} {seconds:8.0f}")
+    print(f"{'bench':16} {'run':24} {'seconds':>8}  status")
+    slowest_first = sorted(table, key=lambda row: -row[2] if math.isfinite(row[2]) else math.inf)
+    for bench, run, seconds, status in slowest_first:
+        print(f"{bench:16} {run:24} {seconds:8.0f}  {status}")
     return 0
 
 
