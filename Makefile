@@ -75,17 +75,14 @@ seq_bench:
 		|| { echo "seq_bench: the simulation did not finish"; exit 1; }
 
 # CORNER CROSSINGS
-# Slow devices hot, fast devices cold, and fast devices hot at the low supply; not part of CI.
+# The corners of crossings/crossings.toml, one bench run each; not part of CI.
 CROSSING_BENCHES := gain pole_slow pole_fast recovery_fast noise psrr stability startup power
+CROSSING_CORNERS := slow_hot,fast_cold,fast_hot_low,slow_passives_fast,fast_passives_slow
 
 .PHONY: crossings
 
 crossings: deps all
 	@mkdir -p $(BUILD)/crossings
-	signoff sim signoff/fastpole.toml $(CROSSING_BENCHES) --samples 0 --corner slow_cold --at temp=70 \
-		--out $(BUILD)/crossings/slow_hot | tee $(BUILD)/crossings/slow_hot.log
-	signoff sim signoff/fastpole.toml $(CROSSING_BENCHES) --samples 0 --corner fast_hot --at temp=0 \
-		--out $(BUILD)/crossings/fast_cold | tee $(BUILD)/crossings/fast_cold.log
-	signoff sim signoff/fastpole.toml $(CROSSING_BENCHES) --samples 0 --corner fast_hot --at vdd=1.08 --at vref=0.54 \
-		--out $(BUILD)/crossings/fast_hot_low | tee $(BUILD)/crossings/fast_hot_low.log
-	python3 -m fastpole.crossings $(BUILD)/crossings doc/crossings.rst
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --samples 0 --corner $(CROSSING_CORNERS) \
+		--out $(BUILD)/crossings/runs | tee $(BUILD)/crossings/crossings.log
+	python3 -m fastpole.crossings crossings/crossings.toml $(BUILD)/crossings/crossings.log doc/crossings.rst
