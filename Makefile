@@ -73,3 +73,17 @@ seq_bench:
 		cat $(BUILD)/seq_bench/run.log; \
 		test $$status -eq 0 && test $$(grep -cE '^(failures|checks|reset_unknowns) = [0-9]+$$' $(BUILD)/seq_bench/run.log) -eq 3 \
 		|| { echo "seq_bench: the simulation did not finish"; exit 1; }
+
+# SCNET LAYOUT
+# Magic draws the array, switches and Cs from one Tcl script.
+MAGIC_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
+
+.PHONY: layout
+
+layout: $(BUILD)/layout/scnet.gds
+
+$(BUILD)/layout/scnet.gds: layout/scnet.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGIC_TECH)/ihp-sg13g2.magicrc -T $(MAGIC_TECH)/ihp-sg13g2.tech \
+		layout/scnet.tcl < /dev/null > $(@D)/magic.log 2>&1 || { tail -20 $(@D)/magic.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }

@@ -84,7 +84,7 @@ C {sg13g2_pr/cap_cmim.sym} -120 -240 0 0 {name=C202 model=cap_cmim w=25.765u l=2
 C {lab_pin.sym} -120 -270 0 0 {name=l52 lab=x}
 C {lab_pin.sym} -120 -210 0 0 {name=l53 lab=out}
 T {Cs} 100 -340 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 100 -240 0 0 {name=C301 model=cap_cmim w=3.72u l=3.72u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 -240 0 0 {name=C301 model=cap_cmim w=3.55u l=3.55u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -270 0 0 {name=l54 lab=cs}
 C {lab_pin.sym} 100 -210 0 0 {name=l55 lab=vss}
 T {MIM part of Cs for 25.1 fF effective at tt,
@@ -112,17 +112,3 @@ C {lab_pin.sym} 520 -40 0 0 {name=l69 lab=ph2b}
 C {lab_pin.sym} 560 -70 0 1 {name=l70 lab=out}
 C {lab_pin.sym} 560 -40 0 1 {name=l71 lab=vdd}
 T {W for at most 0.2 MOhm at mid-rail at slow_cold, channel charge under 1 fF of Cs at fast_hot} -200 20 0 0 0.25 0.25 {}
-T {WIRE LOADS} -200 120 0 0 0.25 0.25 {}
-T {Estimates before layout} -200 150 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} -200 240 0 0 {name=C401 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} -200 210 0 0 {name=l72 lab=cs}
-C {lab_pin.sym} -200 270 0 0 {name=l73 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -100 240 0 0 {name=C402 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} -100 210 0 0 {name=l74 lab=x}
-C {lab_pin.sym} -100 270 0 0 {name=l75 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 240 0 0 {name=C403 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 210 0 0 {name=l76 lab=out}
-C {lab_pin.sym} 0 270 0 0 {name=l77 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 240 0 0 {name=C404 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 100 210 0 0 {name=l78 lab=in}
-C {lab_pin.sym} 100 270 0 0 {name=l79 lab=vss}
