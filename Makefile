@@ -7,7 +7,7 @@ NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: netlists cosim
+all: netlists cosim layout
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -87,3 +87,9 @@ $(BUILD)/layout/scnet.gds: layout/scnet.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_TECH)/ihp-sg13g2.magicrc -T $(MAGIC_TECH)/ihp-sg13g2.tech \
 		layout/scnet.tcl < /dev/null > $(@D)/magic.log 2>&1 || { tail -20 $(@D)/magic.log; exit 1; }
 	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+
+# The committed picture of the layout in doc/, remade from the GDS
+.PHONY: layout_png
+
+layout_png: $(BUILD)/layout/scnet.gds
+	klayout -zz -r layout/scnet_png.py -rd gds=$< -rd png=doc/scnet_layout.png

@@ -32,3 +32,15 @@ Time reversal with a digital master clock
 
 Timestep too small in the gain bench
   The gain transient stopped at 350 us with a 0.5 us output step. A 0.2 us step runs through.
+
+Wire loads refused by LVS
+  The first LVS run of the drawn scnet stopped because the schematic still held the estimated wire loads (cparasitic C401 to C404), which are ideal elements. They were removed from xschem/scnet.sch, since the extracted layout now carries the real ones.
+
+Implant too close to the switch gates
+  KLayout reported pSD.i on both PMOS and pSD.j on both NMOS of S1 and S2, 0.25 um short of the 0.30 um rule at the gate ends. The kit's MOS generator had drawn each device with a guard ring and no bottom gate contact, which brings the ring's implant next to the gate. The devices are drawn without a ring, with one ptap beside each NMOS and one ntap between the two PMOS in a shared well.
+
+Metal2 area at the tap vias
+  The stacked Via1 and Via2 at each tap were 0.3 um by 0.4 um, under the 0.144 um2 Metal2 minimum area (M2.d). They are 0.3 um by 0.5 um.
+
+Cs node larger than estimated
+  With the 3.72 um Cs MIM the extracted scnet gave a charge ratio of 2.153e-3 at tt (27.06 fF effective against 25.1 fF). The source and drain stubs of S1 and S2 ran in parallel 0.3 um apart, which coupled 1.28 fF from cs to x and as much to out, and both count in the switched charge. The stubs now jog 1.1 um apart before they drop to the buses (0.51 fF each), and the Cs MIM is 3.55 um in the layout and the schematic, which gives 2.001e-3.
