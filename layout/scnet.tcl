@@ -1,6 +1,3 @@
-# Draws scnet: the C1/C2 common-centroid MIM array in a ring of dummy units,
-# with S1, S2 and Cs beside it. Run by `make layout`; writes build/layout/scnet.gds.
-
 # Every coordinate below is in nm and lies on the 5 nm grid.
 proc um {value} {
     return [format "%.3fum" [expr {$value / 1000.0}]]
@@ -49,11 +46,6 @@ proc unit {column row} {
     rect mimcc [expr {$x + $inset}] [expr {$y + $inset}] [expr {$x + $mim - $inset}] [expr {$y + $mim - $inset}]
 }
 
-proc ring {column row} {
-    global columns rows
-    expr {$column == 0 || $row == 0 || $column == $columns - 1 || $row == $rows - 1}
-}
-
 # UNITS
 for {set row 0} {$row < $rows} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
@@ -66,7 +58,6 @@ for {set row 0} {$row < $rows} {incr row} {
 # bridge, a TopMetal1 bridge and TopVia1 between them, except where an exit
 # strap passes: there the bridge on the strap's own layer is left out.
 set half [expr {$plate / 2}]
-set top_edge [expr {$surround + $inset}]
 set exits {{0 5 m6} {3 5 m5} {3 6 m6}}
 
 proc bridge {direction x1 y1 x2 y2 layers} {
@@ -183,7 +174,8 @@ rect m5 $out_x1 [expr {$north + 1000}] $out_x2 [expr {$stack_y + 400}]
 
 # Cs, bottom plate to the ring dummy below it
 set cs_mim 3550                                 ;# MIM part of Cs: with the switches and extracted wiring 25.1 fF effective
-set cs_x [expr {($middle * $pitch + 13180 - $cs_mim / 2) / 5 * 5}]
+set cs_center [expr {$middle * $pitch + 13180}]  ;# between the x and out exits
+set cs_x [expr {($cs_center - $cs_mim / 2) / 5 * 5}]
 set cs_y 129000
 rect m5 [expr {$cs_x - $surround}] [expr {$cs_y - $surround}] [expr {$cs_x + $cs_mim + $surround}] [expr {$cs_y + $cs_mim + $surround}]
 rect mimcap $cs_x $cs_y [expr {$cs_x + $cs_mim}] [expr {$cs_y + $cs_mim}]
@@ -241,7 +233,7 @@ set vdd_y 142000
 set vss_y 143400
 rect m3 [expr {$at(P2) - 1000}] $vdd_y 226000 [expr {$vdd_y + 400}]
 rect m3 194600 $vss_y [expr {$at(N3) + 2500}] [expr {$vss_y + 400}]
-# Taps: ptap beside each NMOS, one ntap between the PMOS in a shared well
+# One ptap beside each NMOS, one ntap between the PMOS in a shared well
 rect nwell [expr {$at(P2) - 1400}] [expr {$row_y - 1400}] [expr {$at(P4) + 1400}] [expr {$row_y + 1400}]
 set taps [list psd psc [expr {$at(N1) - 2000}] vss_y nsd nsc [expr {($at(P2) + $at(P4)) / 2}] vdd_y \
               psd psc [expr {$at(N3) + 2000}] vss_y]

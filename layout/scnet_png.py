@@ -1,4 +1,3 @@
-# Run as: klayout -zz -r layout/scnet_png.py -rd gds=build/layout/scnet.gds -rd png=doc/scnet_layout.png
 import os
 import struct
 import zlib
