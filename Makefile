@@ -7,7 +7,7 @@ NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: netlists cosim
+all: netlists cosim layout
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -73,6 +73,26 @@ seq_bench:
 		cat $(BUILD)/seq_bench/run.log; \
 		test $$status -eq 0 && test $$(grep -cE '^(failures|checks|reset_unknowns) = [0-9]+$$' $(BUILD)/seq_bench/run.log) -eq 3 \
 		|| { echo "seq_bench: the simulation did not finish"; exit 1; }
+
+# SCNET LAYOUT
+# Magic draws the array, switches and Cs from one Tcl script.
+MAGIC_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
+
+.PHONY: layout
+
+layout: $(BUILD)/layout/scnet.gds
+
+$(BUILD)/layout/scnet.gds: layout/scnet.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGIC_TECH)/ihp-sg13g2.magicrc -T $(MAGIC_TECH)/ihp-sg13g2.tech \
+		layout/scnet.tcl < /dev/null > $(@D)/magic.log 2>&1 || { tail -20 $(@D)/magic.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+
+# The committed picture of the layout in doc/, remade from the GDS
+.PHONY: layout_png
+
+layout_png: $(BUILD)/layout/scnet.gds
+	klayout -zz -r layout/scnet_png.py -rd gds=$< -rd png=doc/scnet_layout.png
 
 # CORNER CROSSINGS
 # The corners of crossings/crossings.toml, one bench run each; not part of CI.
