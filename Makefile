@@ -45,7 +45,7 @@ PROTOCOL_RUN := $(BUILD)/signoff/fastpole.sim.protocol/spec/protocol/tt
 
 protocol: deps all
 	signoff sim signoff/fastpole.toml protocol --corner tt
-	python3 -m fastpole.plot $(PROTOCOL_RUN)/protocol.txt $(BUILD)/protocol_tt.png 1.2
+	python3 -m fastpole.plot $(PROTOCOL_RUN) $(BUILD)/protocol_tt.png 1.2
 	@echo "plot: $(BUILD)/protocol_tt.png"
 
 clean:

@@ -4,7 +4,13 @@ Eskar-Fastpole recovery after a 5 us pulse to VDD, fast clock held
 .include $ROOT/benches/sequencer.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * A relaxed tolerance keeps the 5 MHz run short; pole_fast read 1.2% lower with it than at 1e-4.
-.options reltol=1e-3 trtol=30
+* xtrtol keeps trtol at 30 with the XSPICE instances. ngspice would cut it to 1 otherwise.
+.options reltol=1e-3 trtol=30 xtrtol=30
+
+* TIMING
+* The pulse starts lead us after the stim edge. The baseline is the mean over t_baseline before
+* it, and the error is read over the clock period that starts t_read after the pulse ends.
+.param t_stim=5u lead=40 pulse=5 t_baseline=10u t_read=100u t_stop=152u
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -14,16 +20,15 @@ vmid mid 0 {vref}
 vbath bath mid 0
 
 * SEQUENCER
-* The pulse starts 40 us after the stim edge; the error is read 100 us after it ends.
 vclk clk 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
 vrst rst_in 0 pwl(0 0 1u 0 1.001u {vdd})
-vstim stim_in 0 pwl(0 0 5u 0 5.001u {vdd})
+vstim stim_in 0 pwl(0 0 {t_stim} 0 {t_stim+1n} {vdd})
 vpolarity polarity 0 0
 vhold hold_in 0 {vdd}
 xrst rst_in rst_n vdig vss driver
 xstim stim_in stim vdig vss driver
 xhold hold_in fast_hold vdig vss driver
-xseq clk rst_n stim polarity fast_hold ck sp sn fast busy vdig vss seqdrive lead=40 pulse=5 tail=600
+xseq clk rst_n stim polarity fast_hold ck sp sn fast busy vdig vss seqdrive lead={lead} pulse={pulse} tail=600 written=2u
 
 * CHANNEL
 xelectrode bath in electrode
@@ -32,9 +37,11 @@ xdut in out vref ck sp sn vdd vss fastpole
 cload out vss 1p
 .ic v(out)={vref} v(xdut.x)={vref} v(in)={vref}
 
+.tran 10n {t_stop}
+
 .control
 save out ck sp
-tran 10n 152u
+run
 set wr_singlescale
 set wr_vecnames
 wrdata recovery.txt v(out) v(ck) v(sp)
