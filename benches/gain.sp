@@ -3,6 +3,12 @@ Eskar-Fastpole mid-band gain, 50 kHz clock
 .include $ROOT/benches/fixture.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* TIMING
+* Both tones are read over cycles periods of f_low from t_measure, as the difference from the
+* quiet second run, which starts and drifts the same way.
+.param f_low=1k f_high=10k t_measure=2m cycles=2 t_clock=20u t_stop=4.01m
+.param tone=1m
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -11,14 +17,18 @@ vmid mid 0 {vref}
 
 * TONES AT THE BATH
 * Cosine starts keep the 100 Hz pole's start-up transient near 1% of the 1 kHz tone.
-vtone1 tone1 mid sin(0 1m 1k 0 0 90)
-vtone2 bath tone1 sin(0 1m 10k 0 0 90)
+vtone1 tone1 mid sin(0 {tone} {f_low} 0 0 90)
+vtone2 bath tone1 sin(0 {tone} {f_high} 0 0 90)
 
-* CLOCK AND GATES
-vck ckin 0 pulse(0 {vdd} 10u 1n 1n {10u-1n} 20u)
+* CLOCK
+vck ckin 0 pulse(0 {vdd} {t_clock/2} 1n 1n {t_clock/2-1n} {t_clock})
 xck ckin ck vdig vss driver
-xsp vdig sp vdig vss driver
-xsn vss sn vdig vss driver
+
+* GATE LEVELS
+* Static levels come through resistors from the rails, which cannot stall as a kit buffer
+* holding a level did under mismatch.
+rsp vdig sp 10k
+rsn sn 0 10k
 
 * CHANNEL
 xelectrode bath in electrode
@@ -27,11 +37,17 @@ xdut in out vref ck sp sn vdd vss fastpole
 cload out vss 1p
 .ic v(out)={vref} v(xdut.x)={vref} v(in)={vref}
 
+.tran 0.2u {t_stop}
+
 .control
 save in out
-tran 0.2u 4.01m
 set wr_singlescale
 set wr_vecnames
+run
 wrdata gain.txt v(in) v(out)
+alterparam tone=0
+reset
+run
+wrdata gain_quiet.txt v(in) v(out)
 .endc
 .end

@@ -3,6 +3,10 @@ Eskar-Fastpole input-referred noise, switches held in phase 1
 .include $ROOT/benches/fixture.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* BAND AND READOUT RESISTOR
+* The post-processing integrates from f_low to f_high and adds 4kT/r_readout referred through c1.
+.param f_low=100 f_high=10k r_readout=800Meg c1=20p
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -13,9 +17,13 @@ vmid mid 0 {vref}
 vbath bath mid dc 0 ac 1
 
 * CLOCK HELD HIGH, PHASE 1
-xck vdig ck vdig vss driver
-xsp vdig sp vdig vss driver
-xsn vss sn vdig vss driver
+rck vdig ck 10k
+
+* GATE LEVELS
+* Static levels come through resistors from the rails, which cannot stall as a kit buffer
+* holding a level did under mismatch.
+rsp vdig sp 10k
+rsn sn 0 10k
 
 * CHANNEL
 xelectrode bath in electrode
@@ -26,12 +34,12 @@ cload out vss 1p
 * DC PATH ACROSS C2
 * Stands in for the switched-capacitor resistor at 50 kHz to set the operating point. It is
 * noiseless here, and its noise is added from 4kT/R in the post-processing.
-rsc xdut.x out 800Meg noisy=0
+rsc xdut.x out {r_readout} noisy=0
 
 .options sparse
 .control
 op
-let ix_pa = (v(xdut.x) - v(out)) / 800e6 * 1e12
+let ix_pa = @rsc[i] * 1e12
 let in_shift_mv = (v(in) - v(mid)) * 1e3
 let stim_leak_na = (v(mid) - v(in)) / 200e3 * 1e9
 echo "ix_pa = $&ix_pa"

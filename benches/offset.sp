@@ -3,6 +3,12 @@ Eskar-Fastpole output offset at both clocks
 .include $ROOT/benches/fixture.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* TIMING
+* Readout runs from the settled operating point until t_fast, then the 5 MHz clock settles
+* with its 16 us time constant. vos_slow is read from the readout periods after t_skip and
+* vos_fast over the last t_average of the run.
+.param t_skip=40u t_fast=220u t_stop=320u t_average=20u tau=1.6m r_readout=800Meg
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -10,25 +16,38 @@ vdig vdig 0 {vdd}
 vmid mid 0 {vref}
 vbath bath mid 0
 
-* CLOCK AND GATES
-* 5 MHz until 100 us, then 50 kHz; the change falls in a low half of both clocks.
-vckf ckf 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
-vcks cks 0 pulse(0 {vdd} 110u 1n 1n {10u-1n} 20u)
-bck ckin 0 v = time < 100.15u ? v(ckf) : v(cks)
+* CLOCK
+* 50 kHz until t_fast, then 5 MHz. The change falls in a low half of both clocks, and each
+* pulse train sets breakpoints only while it is in use.
+vck_slow ck_slow 0 pulse(0 {vdd} 10u 1n 1n {10u-1n} 20u {floor(t_fast/20u)})
+vck_fast ck_fast 0 pulse(0 {vdd} {t_fast+100n} 1n 1n 99n 200n)
+bck ckin 0 v = time < {t_fast+50n} ? v(ck_slow) : v(ck_fast)
 xck ckin ck vdig vss driver
-xsp vdig sp vdig vss driver
-xsn vss sn vdig vss driver
+
+* GATE LEVELS
+* Static levels come through resistors from the rails, which cannot stall as a kit buffer
+* holding a level did under mismatch.
+rsp vdig sp 10k
+rsn sn 0 10k
 
 * CHANNEL
 xelectrode bath in electrode
 rref mid vref 10k
 xdut in out vref ck sp sn vdd vss fastpole
 cload out vss 1p
-.ic v(out)={vref} v(xdut.x)={vref} v(in)={vref}
+
+* SETTLED START
+* The operating point is solved with the readout resistor across C2, so readout starts
+* settled. The source carries no current once the transient has begun.
+bsettle xdut.x out i = (v(xdut.x) - v(out)) / {r_readout} * (time > 0 ? 0 : 1)
+
+* A 0.5 us step limit stopped 7 of 10 psrr mismatch samples with 'timestep too small' at
+* clock edges; 0.2 us runs through them.
+.tran 0.2u {t_stop}
 
 .control
 save out ck
-tran 0.5u 2.61m
+run
 set wr_singlescale
 set wr_vecnames
 wrdata offset.txt v(out) v(ck)

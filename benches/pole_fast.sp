@@ -3,6 +3,10 @@ Eskar-Fastpole pole ratio at the 5 MHz clock
 .include $ROOT/benches/fixture.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* TIMING
+* The output's period means are fitted over t_span from t_skip after the step.
+.param t_step=20u t_skip=12u t_span=64u tau=16u t_clock=200n t_stop=100u
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -10,13 +14,17 @@ vdig vdig 0 {vdd}
 vmid mid 0 {vref}
 
 * STEP AT THE BATH
-vstep bath mid pwl(0 0 20u 0 20.1u 5m)
+vstep bath mid pwl(0 0 {t_step} 0 {t_step+0.1u} 5m)
 
-* CLOCK AND GATES
-vck ckin 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
+* CLOCK
+vck ckin 0 pulse(0 {vdd} 0 1n 1n {t_clock/2-1n} {t_clock})
 xck ckin ck vdig vss driver
-xsp vdig sp vdig vss driver
-xsn vss sn vdig vss driver
+
+* GATE LEVELS
+* Static levels come through resistors from the rails, which cannot stall as a kit buffer
+* holding a level did under mismatch.
+rsp vdig sp 10k
+rsn sn 0 10k
 
 * CHANNEL
 xelectrode bath in electrode
@@ -25,9 +33,11 @@ xdut in out vref ck sp sn vdd vss fastpole
 cload out vss 1p
 .ic v(out)={vref} v(xdut.x)={vref} v(in)={vref}
 
+.tran 5n {t_stop}
+
 .control
 save out ck
-tran 5n 100u
+run
 set wr_singlescale
 set wr_vecnames
 wrdata pole.txt v(out) v(ck)

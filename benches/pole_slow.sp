@@ -3,6 +3,10 @@ Eskar-Fastpole pole ratio at the 50 kHz clock
 .include $ROOT/benches/fixture.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* TIMING
+* The output's period means are fitted over t_span from t_skip after the step.
+.param t_step=200u t_skip=100u t_span=4.8m tau=1.6m t_clock=20u t_stop=5.2m
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -10,13 +14,17 @@ vdig vdig 0 {vdd}
 vmid mid 0 {vref}
 
 * STEP AT THE BATH
-vstep bath mid pwl(0 0 200u 0 200.1u 5m)
+vstep bath mid pwl(0 0 {t_step} 0 {t_step+0.1u} 5m)
 
-* CLOCK AND GATES
-vck ckin 0 pulse(0 {vdd} 10u 1n 1n {10u-1n} 20u)
+* CLOCK
+vck ckin 0 pulse(0 {vdd} {t_clock/2} 1n 1n {t_clock/2-1n} {t_clock})
 xck ckin ck vdig vss driver
-xsp vdig sp vdig vss driver
-xsn vss sn vdig vss driver
+
+* GATE LEVELS
+* Static levels come through resistors from the rails, which cannot stall as a kit buffer
+* holding a level did under mismatch.
+rsp vdig sp 10k
+rsn sn 0 10k
 
 * CHANNEL
 xelectrode bath in electrode
@@ -25,9 +33,11 @@ xdut in out vref ck sp sn vdd vss fastpole
 cload out vss 1p
 .ic v(out)={vref} v(xdut.x)={vref} v(in)={vref}
 
+.tran 0.5u {t_stop}
+
 .control
 save out ck
-tran 0.5u 5.2m
+run
 set wr_singlescale
 set wr_vecnames
 wrdata pole.txt v(out) v(ck)

@@ -10,11 +10,15 @@ vdig vdig 0 {vdd}
 vmid mid 0 {vref}
 vbath bath mid 0
 
-* CLOCK AND GATES
+* CLOCK
 vck ckin 0 pulse(0 {vdd} 10u 1n 1n {10u-1n} 20u)
 xck ckin ck vdig vss driver
-xsp vdig sp vdig vss driver
-xsn vss sn vdig vss driver
+
+* GATE LEVELS
+* Static levels come through resistors from the rails, which cannot stall as a kit buffer
+* holding a level did under mismatch.
+rsp vdig sp 10k
+rsn sn 0 10k
 
 * CHANNEL
 xelectrode bath in electrode

@@ -2,22 +2,34 @@ Eskar-Fastpole supply rejection at 1 kHz, 50 kHz clock
 .include $ROOT/netlist/fastpole.spice
 .include $ROOT/benches/fixture.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param ripple_vdd=5m ripple_vss=0
+
+* TIMING
+* Each later run adds one tone at f_ripple, on the bath, vdd or vss. Tones are read over
+* cycles periods from t_measure as the difference from the quiet first run, which starts
+* and drifts the same way.
+.param f_ripple=1k t_measure=1.5m cycles=1 t_clock=20u t_stop=2.51m
+.param ripple_vdd=0 ripple_vss=0 tone=0
 
 * SUPPLIES WITH RIPPLE
-vdd vdd 0 sin({vdd} {ripple_vdd} 1k)
-vss vss 0 sin(0 {ripple_vss} 1k)
+vdd vdd 0 sin({vdd} {ripple_vdd} {f_ripple})
+vss vss 0 sin(0 {ripple_vss} {f_ripple})
 vdig vdig 0 {vdd}
 vmid mid 0 {vref}
 
 * TONE AT THE BATH
-vtone bath mid sin(0 1m 2k 0 0 90)
+vtone bath mid sin(0 {tone} {f_ripple} 0 0 90)
 
-* CLOCK AND GATES
-vck ckin 0 pulse(0 {vdd} 10u 1n 1n {10u-1n} 20u)
+* CLOCK
+vck ckin 0 pulse(0 {vdd} {t_clock/2} 1n 1n {t_clock/2-1n} {t_clock})
 xck ckin ck vdig vss driver
-xsp vdig sp vdig vss driver
-xsn vss sn vdig vss driver
+
+* GATE LEVELS
+* sp comes from vdig and sn from the bench ground, so neither follows the ripple. The buffers
+* in stim must hold the pair's gates to the channel's own rails.
+rsp vdig sp 10k
+rsn sn 0 10k
+csp sp 0 1p
+csn sn 0 1p
 
 * CHANNEL
 xelectrode bath in electrode
@@ -26,16 +38,29 @@ xdut in out vref ck sp sn vdd vss fastpole
 cload out vss 1p
 .ic v(out)={vref} v(xdut.x)={vref} v(in)={vref}
 
+* A 0.5 us step limit stopped 7 of 10 psrr mismatch samples with 'timestep too small' at
+* clock edges; 0.2 us runs through them.
+.tran 0.2u {t_stop}
+
 .control
 save in out vdd vss
 set wr_singlescale
 set wr_vecnames
-tran 0.5u 2.51m
+run
+wrdata psrr_quiet.txt v(in) v(out)
+alterparam tone=1m
+reset
+run
+wrdata psrr_in.txt v(in) v(out)
+alterparam tone=0
+alterparam ripple_vdd=5m
+reset
+run
 wrdata psrr_vdd.txt v(in) v(out) v(vdd)
 alterparam ripple_vdd=0
 alterparam ripple_vss=5m
 reset
-tran 0.5u 2.51m
+run
 wrdata psrr_vss.txt v(in) v(out) v(vss)
 .endc
 .end

@@ -1,10 +1,8 @@
-"""Figures of the channel benches, from the data that each deck writes in its run folder.
-
-Run as `python3 -m fastpole.post BENCH`; prints "name = number" lines for signoff.
-"""
-
+import ast
 import math
+import operator
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,21 +10,109 @@ import numpy as np
 
 from fastpole import measure
 
-# BENCH TIMING
-# These must match the decks in benches/.
-GAIN = {"start": 2e-3, "cycles_1k": 2, "cycles_10k": 20}
-POLE = {
-    "pole_slow": {"clock": 50e3, "step": 0.2e-3, "skip": 0.1e-3, "span": 4.8e-3, "tau": 1.6e-3},
-    "pole_fast": {"clock": 5e6, "step": 20e-6, "skip": 12e-6, "span": 64e-6, "tau": 16e-6},
-}
-RECOVERY_FAST = {"baseline": 10e-6, "delay": 100e-6}
-PROTOCOL = {"baseline_periods": 2, "horizon": 3e-3, "tolerance": 10e-3}
-PSRR = {"start": 1.5e-3, "ripple": 1e3, "tone": 2e3, "cycles": 1}
-PSRR_HF = {"start": 40e-6, "frequency": 1e6, "cycles": 40}
-OFFSET = {"fast_until": 100e-6, "fast_window": 20e-6, "slow_clock": 50e3, "slow_skip": 200e-6,
-          "ratio": 2.0e-3}
-NOISE = {"low": 100.0, "high": 10e3, "r_sc": 800e6, "c1": 20e-12}
+DECK = "run.sp"
+LOG = "run.log"
 
+# SPICE NUMBERS AND PARAMETERS
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6,
+         "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*",
+                    re.IGNORECASE)
+ASSIGNMENT = re.compile(r"([a-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|\S+)", re.IGNORECASE)
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+             ast.Div: operator.truediv, ast.Pow: operator.pow, ast.USub: operator.neg,
+             ast.UAdd: operator.pos}
+
+
+def spice_value(text, known=None):
+    """Value of a SPICE number (20u, 5meg) or of a braced expression of numbers and known names."""
+    known = known or {}
+    source = text.strip()
+    if source[:1] in "{'" and source[-1:] in "}'":
+        source = source[1:-1]
+    python = NUMBER.sub(lambda m: repr(float(m.group(1)) * SCALE.get((m.group(2) or "").lower(), 1.0)),
+                        source)
+    try:
+        tree = ast.parse(python.lower(), mode="eval")
+    except SyntaxError as error:
+        raise measure.MeasureError(f"unreadable value '{text}'") from error
+
+    def value(node):
+        if isinstance(node, ast.Expression):
+            return value(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, float):
+            return node.value
+        if isinstance(node, ast.Name):
+            if node.id not in known:
+                raise measure.MeasureError(f"'{text}' uses {node.id}, which is not defined before it")
+            return known[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.operand))
+        raise measure.MeasureError(f"unreadable value '{text}'")
+
+    try:
+        result = float(value(tree))
+    except ZeroDivisionError as error:
+        raise measure.MeasureError(f"'{text}' divides by zero") from error
+    if not math.isfinite(result):
+        raise measure.MeasureError(f"'{text}' is not a finite number")
+    return result
+
+
+def deck_parameters(folder):
+    """Top-level .param values of the deck in folder; a later definition replaces an earlier one."""
+    path = Path(folder) / DECK
+    if not path.is_file():
+        raise measure.MeasureError(f"{DECK}: missing")
+    statements = []
+    for line in path.read_text().splitlines():
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        elif line.strip():
+            statements.append(line.strip())
+    params, depth = {}, 0
+    for statement in statements:
+        keyword = statement.split()[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth = max(depth - 1, 0)
+        elif keyword == ".param" and depth == 0:
+            body = statement[len(".param"):]
+            pairs = ASSIGNMENT.findall(body)
+            if not pairs or re.sub(ASSIGNMENT, "", body).strip():
+                raise measure.MeasureError(f"{DECK}: unparsed line '{statement}'")
+            for name, text in pairs:
+                params[name.lower()] = spice_value(text, params)
+    return params
+
+
+def parameter(params, name):
+    if name not in params:
+        raise measure.MeasureError(f"{DECK}: no parameter {name}")
+    return params[name]
+
+
+def time_points(folder):
+    """Accepted and rejected time points of the last transient, from the `rusage all` report."""
+    path = Path(folder) / LOG
+    if not path.is_file():
+        raise measure.MeasureError(f"{LOG}: missing")
+    text = path.read_text(errors="replace")
+    counts = []
+    for label in ("Accepted timepoints", "Rejected timepoints"):
+        found = re.findall(rf"^\s*{label}\s*=\s*(\d+)\s*$", text, re.MULTILINE)
+        if not found:
+            raise measure.MeasureError(f"{LOG}: no '{label}' line (rusage all)")
+        counts.append(int(found[-1]))
+    return tuple(counts)
+
+
+# TABLES
 
 def read_table(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
@@ -71,33 +157,69 @@ def clock_edges(table, vdd):
 
 
 def emit(name, value):
+    if isinstance(value, int):
+        print(f"{name} = {value}")
+        return
     if not math.isfinite(value):
         raise measure.MeasureError(f"{name} is not a finite number")
     print(f"{name} = {value:.6g}")
 
 
+def whole_cycles(duration, frequency, name):
+    cycles = duration * frequency
+    if cycles < 1 or abs(cycles - round(cycles)) > 1e-6:
+        raise measure.MeasureError(f"{name}: the window holds {cycles:.4g} cycles, not a whole number")
+    return int(round(cycles))
+
+
+# DISTURBANCE LESS A QUIET RUN
+# A run from .ic drifts towards its settled level with the 1.6 ms readout pole. Each tone is
+# read from a run with the disturbance less the same run without it, which drifts the same way.
+
+def tone_difference(run, quiet, name, frequency, start, cycles):
+    t_run, t_quiet = run["time"], quiet["time"]
+    return (measure.tone(t_run, column(run, name), frequency, start, cycles) -
+            measure.tone(t_quiet, column(quiet, name), frequency, start, cycles))
+
+
+def drift(table, start, stop, period):
+    """Change of the output's mean over one clock period, from the start to the end of a window."""
+    t, vout = table["time"], column(table, "v(out)")
+    return (measure.mean_between(t, vout, stop - period, stop) -
+            measure.mean_between(t, vout, start, start + period))
+
+
 # FIGURES
 
 def gain(folder):
-    table = read_table(folder / "gain.txt")
-    t, vin, vout = table["time"], column(table, "v(in)"), column(table, "v(out)")
-    low = measure.signed_gain(measure.tone(t, vout, 1e3, GAIN["start"], GAIN["cycles_1k"]),
-                              measure.tone(t, vin, 1e3, GAIN["start"], GAIN["cycles_1k"]))
-    high = measure.signed_gain(measure.tone(t, vout, 10e3, GAIN["start"], GAIN["cycles_10k"]),
-                               measure.tone(t, vin, 10e3, GAIN["start"], GAIN["cycles_10k"]))
-    emit("gain_1k", low)
-    emit("gain_10k", high)
-    emit("drop_10k_db", 20 * math.log10(abs(high) / abs(low)))
+    params = deck_parameters(folder)
+    low, high = parameter(params, "f_low"), parameter(params, "f_high")
+    start, cycles = parameter(params, "t_measure"), parameter(params, "cycles")
+    window = cycles / low
+    cycles_low = whole_cycles(window, low, "gain")
+    cycles_high = whole_cycles(window, high, "gain")
+    tones, quiet = read_table(folder / "gain.txt"), read_table(folder / "gain_quiet.txt")
+    figures = []
+    for frequency, count in ((low, cycles_low), (high, cycles_high)):
+        out = tone_difference(tones, quiet, "v(out)", frequency, start, count)
+        vin = tone_difference(tones, quiet, "v(in)", frequency, start, count)
+        figures.append(measure.signed_gain(out, vin))
+    emit("gain_1k", figures[0])
+    emit("gain_10k", figures[1])
+    emit("drop_10k_db", 20 * math.log10(abs(figures[1]) / abs(figures[0])))
+    emit("drift_mv", drift(quiet, start, start + window, parameter(params, "t_clock")) * 1e3)
 
 
-def pole(folder, bench):
-    timing = POLE[bench]
+def pole(folder):
+    params = deck_parameters(folder)
     table = read_table(folder / "pole.txt")
     starts, ends, means = measure.period_means(table["time"], column(table, "v(out)"),
                                                clock_edges(table, env_float("SIGNOFF_VDD")))
-    first = timing["step"] + timing["skip"]
-    chosen = (starts >= first) & (ends <= first + timing["span"])
-    tau, final, step = measure.fit_decay(ends[chosen], means[chosen], timing["tau"])
+    first = parameter(params, "t_step") + parameter(params, "t_skip")
+    chosen = (starts >= first) & (ends <= first + parameter(params, "t_span"))
+    if chosen.sum() < 5:
+        raise measure.MeasureError("fewer than five clock periods in the fitting span")
+    tau, final, step = measure.fit_decay(ends[chosen], means[chosen], parameter(params, "tau"))
     clock = (chosen.sum()) / (ends[chosen][-1] - starts[chosen][0])
     emit("tau_us", tau * 1e6)
     emit("clock_khz", clock / 1e3)
@@ -118,17 +240,18 @@ def pulse_edges(table, vdd, signal="v(sp)"):
 
 
 def recovery_fast(folder):
+    params = deck_parameters(folder)
     vdd = env_float("SIGNOFF_VDD")
     table = read_table(folder / "recovery.txt")
     t, vout = table["time"], column(table, "v(out)")
     start, end = pulse_edges(table, vdd)
     edges = clock_edges(table, vdd)
     before = edges[edges <= start]
-    before = before[before >= start - RECOVERY_FAST["baseline"]]
+    before = before[before >= start - parameter(params, "t_baseline")]
     if before.size < 2:
         raise measure.MeasureError("no whole clock period before the pulse")
     baseline = measure.mean_between(t, vout, before[0], before[-1])
-    later = edges[edges >= end + RECOVERY_FAST["delay"]]
+    later = edges[edges >= end + parameter(params, "t_read")]
     if later.size < 2:
         raise measure.MeasureError("the trace ends before the measuring period")
     error = measure.mean_between(t, vout, later[0], later[1]) - baseline
@@ -137,108 +260,141 @@ def recovery_fast(folder):
     emit("error_mv", abs(error) * 1e3)
 
 
-def protocol(folder):
-    vdd = env_float("SIGNOFF_VDD")
+def protocol_figures(folder, vdd):
+    """Pulse and window times, baselines and period means of the protocol run."""
+    params = deck_parameters(folder)
+    periods = int(parameter(params, "baseline_periods"))
+    readout = parameter(params, "t_readout")
+    horizon = parameter(params, "horizon")
     table = read_table(folder / "protocol.txt")
-    t, vout = table["time"], column(table, "v(out)")
+    t, vout, fast = table["time"], column(table, "v(out)"), column(table, "v(fast)")
     start, end = pulse_edges(table, vdd)
-    opens = measure.crossings(t, column(table, "v(fast)"), vdd / 2, rising=True)
+    opens = measure.crossings(t, fast, vdd / 2, rising=True)
     opens = opens[opens < start]
-    if opens.size == 0:
-        raise measure.MeasureError("no window opening before the pulse")
-    edges = clock_edges(table, vdd)
-    readout = edges[edges <= opens[-1]][-(PROTOCOL["baseline_periods"] + 1):]
-    if readout.size < PROTOCOL["baseline_periods"] + 1 or np.any(np.diff(readout) < 10e-6):
-        raise measure.MeasureError("no whole readout periods before the window opens")
-    baseline = measure.mean_between(t, vout, readout[0], readout[-1])
-    starts, ends, means = measure.period_means(t, vout, edges)
-    recovery = measure.recovery_time(ends, means, baseline, end, PROTOCOL["horizon"],
-                                     PROTOCOL["tolerance"])
-    closes = measure.crossings(t, column(table, "v(fast)"), vdd / 2, rising=False)
+    closes = measure.crossings(t, fast, vdd / 2, rising=False)
     closes = closes[closes > end]
-    late = (ends > end + 600e-6) & (ends <= end + PROTOCOL["horizon"])
-    emit("pulse_us", (end - start) * 1e6)
-    emit("lead_us", (start - opens[-1]) * 1e6)
-    if closes.size:
-        emit("tail_us", (closes[0] - end) * 1e6)
-    emit("late_peak_mv", float(np.max(np.abs(means[late] - baseline))) * 1e3)
+    if opens.size == 0 or closes.size == 0:
+        raise measure.MeasureError("no window opening before the pulse and closing after it")
+    edges = clock_edges(table, vdd)
+    _, ends, means = measure.period_means(t, vout, edges)
+
+    # Readout periods are the whole 50 kHz periods; the last ones before the window
+    # give the baseline and the last ones before the horizon show where it went.
+    def readout_span(last_edge):
+        chosen = edges[edges <= last_edge][-(periods + 1):]
+        if chosen.size < periods + 1 or np.any(np.abs(np.diff(chosen) / readout - 1) > 0.1):
+            raise measure.MeasureError("no whole readout periods where the baseline is read")
+        return measure.mean_between(t, vout, chosen[0], chosen[-1])
+
+    return {"start": start, "end": end, "open": float(opens[-1]), "close": float(closes[0]),
+            "baseline": readout_span(opens[-1]), "after": readout_span(end + horizon),
+            "ends": ends, "means": means, "table": table, "params": params}
+
+
+def protocol(folder):
+    vdd, vref = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VREF")
+    run = protocol_figures(folder, vdd)
+    params, ends, means, end = run["params"], run["ends"], run["means"], run["end"]
+    horizon = parameter(params, "horizon")
+    recovery = measure.recovery_time(ends, means, run["baseline"], end, horizon,
+                                     parameter(params, "tolerance"))
+    late = (ends > run["close"]) & (ends <= end + horizon)
+    if not np.any(late):
+        raise measure.MeasureError("no readout period after the window closes")
+    # The fast clock's level just before the pulse, against the readout baseline, is the
+    # step that a DC current into x makes when the clock changes.
+    edges = clock_edges(run["table"], vdd)
+    # The period that ends at the pulse edge is left out, since both come from one master edge.
+    lead = edges[(edges >= run["start"] - parameter(params, "t_lead_mean")) & (edges <= run["start"])][:-1]
+    if lead.size < 2:
+        raise measure.MeasureError("no fast clock periods before the pulse")
+    lead_level = measure.mean_between(run["table"]["time"], run["table"]["v(out)"], lead[0], lead[-1])
+    accepted, rejected = time_points(folder)
+    emit("pulse_us", (end - run["start"]) * 1e6)
+    emit("lead_us", (run["start"] - run["open"]) * 1e6)
+    emit("tail_us", (run["close"] - end) * 1e6)
+    emit("baseline_mv", (run["baseline"] - vref) * 1e3)
+    emit("lead_step_mv", (lead_level - run["baseline"]) * 1e3)
+    emit("baseline_after_mv", (run["after"] - vref) * 1e3)
+    emit("late_peak_mv", float(np.max(np.abs(means[late] - run["baseline"]))) * 1e3)
+    emit("accepted_points", accepted)
+    emit("rejected_points", rejected)
     emit("recovery_us", recovery * 1e6)
 
 
 def noise(folder):
+    params = deck_parameters(folder)
+    low, high = parameter(params, "f_low"), parameter(params, "f_high")
     table = read_table(folder / "noise.txt")
     frequency = column(table, "frequency")
     density = column(table, "inoise_spectrum")
-    circuit = measure.integrated_noise(frequency, density, NOISE["low"], NOISE["high"])
-    resistor = measure.sc_resistor_noise(env_float("SIGNOFF_TEMP"), NOISE["r_sc"], NOISE["c1"],
-                                         NOISE["low"], NOISE["high"])
+    circuit = measure.integrated_noise(frequency, density, low, high)
+    resistor = measure.sc_resistor_noise(env_float("SIGNOFF_TEMP"), parameter(params, "r_readout"),
+                                         parameter(params, "c1"), low, high)
     emit("vin_circuit_uv", circuit * 1e6)
     emit("vin_sc_resistor_uv", resistor * 1e6)
     emit("vin_rms_uv", math.hypot(circuit, resistor) * 1e6)
 
 
-def _supply_gain(folder, file, supply, frequency, start, cycles):
-    table = read_table(folder / file)
-    t = table["time"]
-    return measure.tone(t, column(table, "v(out)", file), frequency, start, cycles) / \
-        measure.tone(t, column(table, supply, file), frequency, start, cycles)
+def supply_rejection(folder, prefix, label):
+    """Input-referred rejection of ripple on vdd and on vss at the deck's f_ripple."""
+    params = deck_parameters(folder)
+    frequency, start = parameter(params, "f_ripple"), parameter(params, "t_measure")
+    cycles = whole_cycles(parameter(params, "cycles") / frequency, frequency, prefix)
+    quiet = read_table(folder / f"{prefix}_quiet.txt")
+    tone = read_table(folder / f"{prefix}_in.txt")
+    signal = (tone_difference(tone, quiet, "v(out)", frequency, start, cycles) /
+              tone_difference(tone, quiet, "v(in)", frequency, start, cycles))
+    emit(f"gain_{label}", abs(signal))
+    rejection = {}
+    for rail in ("vdd", "vss"):
+        file = f"{prefix}_{rail}.txt"
+        run = read_table(folder / file)
+        supply = measure.tone(run["time"], column(run, f"v({rail})", file), frequency, start, cycles)
+        leak = tone_difference(run, quiet, "v(out)", frequency, start, cycles) / supply
+        rejection[rail] = 20 * math.log10(abs(signal) / abs(leak))
+        emit(f"psrr_{rail}_{label}_db", rejection[rail])
+    emit("drift_mv", drift(quiet, start, start + cycles / frequency, parameter(params, "t_clock")) * 1e3)
+    emit(f"psrr_{label}_db", min(rejection.values()))
 
 
 def psrr(folder):
-    rejection = {}
-    for rail in ("vdd", "vss"):
-        file = f"psrr_{rail}.txt"
-        signal = abs(_supply_gain(folder, file, "v(in)", PSRR["tone"], PSRR["start"],
-                                  PSRR["cycles"] * PSRR["tone"] / PSRR["ripple"]))
-        supply = abs(_supply_gain(folder, file, f"v({rail})", PSRR["ripple"], PSRR["start"],
-                                  PSRR["cycles"]))
-        rejection[rail] = 20 * math.log10(signal / supply)
-        emit(f"psrr_{rail}_1k_db", rejection[rail])
-    emit("psrr_1k_db", min(rejection.values()))
+    supply_rejection(folder, "psrr", "1k")
 
 
 def psrr_hf(folder):
-    frequency, start, cycles = PSRR_HF["frequency"], PSRR_HF["start"], PSRR_HF["cycles"]
-    signal = abs(_supply_gain(folder, "psrr_hf_in.txt", "v(in)", frequency, start, cycles))
-    emit("gain_1m", signal)
-    rejection = {}
-    for rail in ("vdd", "vss"):
-        supply = abs(_supply_gain(folder, f"psrr_hf_{rail}.txt", f"v({rail})", frequency, start,
-                                  cycles))
-        rejection[rail] = 20 * math.log10(signal / supply)
-        emit(f"psrr_{rail}_1m_db", rejection[rail])
-    emit("psrr_1m_db", min(rejection.values()))
+    supply_rejection(folder, "psrr_hf", "1m")
 
 
 def offset(folder):
+    params = deck_parameters(folder)
     vdd, vref = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VREF")
     table = read_table(folder / "offset.txt")
     t, vout = table["time"], column(table, "v(out)")
     edges = clock_edges(table, vdd)
-    fast = edges[(edges <= OFFSET["fast_until"]) &
-                 (edges >= OFFSET["fast_until"] - OFFSET["fast_window"])]
-    if fast.size < 2:
-        raise measure.MeasureError("no fast clock periods")
-    emit("vos_fast_mv", (measure.mean_between(t, vout, fast[0], fast[-1]) - vref) * 1e3)
+    switch, stop = parameter(params, "t_fast"), parameter(params, "t_stop")
 
-    # Readout settles with the 100 Hz pole; the final level is taken from a fit of the
-    # period means with that time constant held, since 5 time constants would cost 8 ms.
-    slow = edges[edges >= OFFSET["fast_until"] + OFFSET["slow_skip"]]
+    # Readout comes first, from the operating point with the readout resistor across C2. The
+    # small rest of its settling is taken from a fit with the 100 Hz pole's time constant held.
+    slow = edges[(edges >= parameter(params, "t_skip")) & (edges <= switch)]
     starts, ends, means = measure.period_means(t, vout, slow)
-    if means.size < 10:
-        raise measure.MeasureError("fewer than ten readout periods")
-    tau = 1.0 / (2 * math.pi * OFFSET["ratio"] * OFFSET["slow_clock"])
-    decay = np.exp(-(ends - ends[0]) / tau)
-    final, step = np.linalg.lstsq(np.column_stack((np.ones_like(decay), decay)), means,
-                                  rcond=None)[0]
+    if means.size < 5:
+        raise measure.MeasureError("fewer than five readout periods")
+    decay = np.exp(-(ends - ends[0]) / parameter(params, "tau"))
+    final, _ = np.linalg.lstsq(np.column_stack((np.ones_like(decay), decay)), means, rcond=None)[0]
     emit("vos_slow_last_mv", (means[-1] - vref) * 1e3)
     emit("vos_slow_mv", (final - vref) * 1e3)
+
+    fast = edges[edges >= stop - parameter(params, "t_average")]
+    if fast.size < 2 or np.any(np.diff(fast) > 1e-6):
+        raise measure.MeasureError("no whole fast clock periods at the end of the run")
+    emit("vos_fast_mv", (measure.mean_between(t, vout, fast[0], fast[-1]) - vref) * 1e3)
 
 
 FIGURES = {
     "gain": gain,
-    "pole_slow": lambda folder: pole(folder, "pole_slow"),
-    "pole_fast": lambda folder: pole(folder, "pole_fast"),
+    "pole_slow": pole,
+    "pole_fast": pole,
     "recovery_fast": recovery_fast,
     "protocol": protocol,
     "noise": noise,
