@@ -32,3 +32,21 @@ Time reversal with a digital master clock
 
 Timestep too small in the gain bench
   The gain transient stopped at 350 us with a 0.5 us output step. A 0.2 us step runs through.
+
+Protocol run over its time limit
+  The protocol deck needed about an hour at tt. ngspice cuts trtol to 1 in a deck with any XSPICE instance, the sequencer held a 600 us power-up window before the baseline, and in readout the 5 MHz master clock's breakpoints with the 10 ns step limit cost 0.24 s per simulated us. xtrtol=30 now stands beside trtol, the length pins read 0 until they are written after reset, the run starts from an operating point solved in readout, and the master clock's pulse train ends after the window, where a sine of the same phase takes over with a 90 ns step limit. Readout now costs about 0.05 s per us and the whole run 15 minutes at tt.
+
+Clock made inside the cosimulation
+  A master clock made in the Verilog wrapper removed the breakpoints, but the Icarus shim reported a time reversal at its first edge (100 ns), where the first analog steps are rejected, and signoff voids a run with that error. The master clock stays an analog source through the input bridge, so every sequencer output starts at an analog time point.
+
+Supply rejection read on the settling drift
+  psrr read 38.2 dB (vdd) and 36.3 dB (vss) at tt. The deck starts from .ic at vref while readout settles about 9.6 mV lower with the 1.6 ms pole, and a one-cycle transform put that ramp into the 1 kHz bin. Each tone is now read as the difference from a quiet run of the same deck. A tone on the bath in the same run as the ripple changed the settling by about 90 uV per ms, which put 29 uV into the 1 kHz bin against a vss response near 190 uV, so each disturbance has a run of its own. The gain and 1 MHz decks are read the same way.
+
+Bench buffer stalled under mismatch
+  Two of ten psrr samples stopped with 'timestep too small' inside the kit buffer that held sp. Static levels now come through 10 kOhm from the rail, and the psrr deck adds 1 pF of pin and wire load at sp and sn, since a bare 10 kOhm stalled at sp once stim's input inverter sat there with vdd rippling around vdig. Seven of ten samples still stopped, at clock edges and at various nodes, with a 0.5 us step limit. The psrr and offset decks now run with 0.2 us.
+
+Stimulation PMOS gate held from another supply
+  With sp held from vdig, vdd ripple was the PMOS's gate-source voltage, and at fast_hot its off-leakage carried the ripple into in: psrr read 34.9 dB (vdd) and 40.9 dB (vss) there. stim now drives each gate through two inverters on the channel's own vdd and vss, and fast_hot reads 57.9 and 47.3 dB.
+
+Offset deck timed out
+  All ten offset samples timed out at 8 minutes. The 5 MHz pulse source set breakpoints through the 2.5 ms of readout after it had been switched out. The deck now starts settled in readout, reads it for 220 us, and then runs the 5 MHz clock for 100 us. Each pulse train ends where it is switched out.
