@@ -43,10 +43,11 @@ check: deps all
 # The 200 us protocol at tt on transistors, with the sequencer in d_cosim
 PROTOCOL_RUN := $(BUILD)/signoff/fastpole.sim.protocol/spec/protocol/tt
 
+# A missed row still gets its plot; the target then fails with the simulation's status.
 protocol: deps all
-	signoff sim signoff/fastpole.toml protocol --corner tt
-	python3 -m fastpole.plot $(PROTOCOL_RUN) $(BUILD)/protocol_tt.png 1.2
-	@echo "plot: $(BUILD)/protocol_tt.png"
+	@status=0; signoff sim signoff/fastpole.toml protocol --corner tt || status=$$?; \
+	python3 -m fastpole.plot $(PROTOCOL_RUN) $(BUILD)/protocol_tt.png 1.2 || exit 1; \
+	echo "plot: $(BUILD)/protocol_tt.png"; exit $$status
 
 clean:
 	rm -rf $(BUILD)
