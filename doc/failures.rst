@@ -18,9 +18,6 @@ Low phase margin at fast_hot
 Start-up pull-up too strong
   A 0.15u/20u pull-up drew 0.29 uA after start-up. It is 0.15u/100u.
 
-Input pair gate current (open)
-  Gate tunnelling of the 100u/2u pair puts 11.6 pA into x at tt (noise deck), against a 2 pA budget, so the output steps by about 9 mV when the clock changes between 5 MHz and 50 kHz. The drain bias of the pair nulls it at fast_hot only. Device sweeps show the null drain voltage follows pbias minus about 0.68 V, so a folded first stage whose cascodes are biased from pbias is the planned fix.
-
 d_cosim outputs silent
   A 35-bit input port produced no outputs, because the Icarus shim holds each port in one 32-bit word. Every port is 32 bits or less.
 
@@ -32,3 +29,27 @@ Time reversal with a digital master clock
 
 Timestep too small in the gain bench
   The gain transient stopped at 350 us with a 0.5 us output step. A 0.2 us step runs through.
+
+Input pair gate current
+  Gate tunnelling of the 100u/2u pair put 11.6 pA into x at tt, 5.8 pA at slow_cold and -1.8 pA at fast_hot (noise deck), against 2 pA, so the output stepped by about 9 mV when the clock changed. The current splits into source overlap, channel and drain overlap parts, and only the drain overlap part changes sign. With the well on the common source no pair drain voltage nulls it at tt or slow_cold (see the next entry). The first stage is now folded. The pair well sits one PMOS Vsg (MW) below the common source, and the fold nodes sit two NMOS Vgs below vref. The noise deck reads 1.00, 1.00 and 0.002 pA at tt, slow_cold and fast_hot.
+
+Pair drain law from pbias
+  Sweeps of one 100u/2u pair device at the first cut's bias, well on source, put the drain voltage that nulls its gate current at -0.01 V (tt), below ground (slow_cold, 3.5 pA left at 0 V) and 0.21 V (fast_hot). A drain level of pbias minus a constant misses by 40 mV at fast_hot, where the current moves by 200 pA per volt of drain. Forward biasing the well lowers Vsg and the channel part, which brings the null up to 0.12 to 0.31 V and leaves a wide window at slow_cold. The fold level follows vref minus two NMOS Vgs instead.
+
+Fold nodes too low
+  The first folded stage, with 4u/1u cascodes, held d1 at 0.12 V (tt) and 0.26 V (fast_hot) and drew -5.4 and -24.9 pA from x. The cascodes are 130u/1u, in deep weak inversion, and the follower is 14u/1u.
+
+Folded stage noise
+  With 12u/4u fold sinks and a 10u/2u top mirror at 1 uA the input noise read 14.5 uV (tt) and 16.5 uV (fast_hot). Flicker noise of the sinks and the mirror dominated. The sinks are 48u/10u and the mirror 8u/6u.
+
+Top mirror in triode
+  A 4u/10u top mirror needed more Vsd than the cascode bias left it, and sat 70 to 120 mV into triode at tt and fast_hot. The mirror is 8u/6u, MBP1 sets the cascode gate and M6 (15u/1u) leaves enough Vsg above o1.
+
+Phase margin with the folded stage
+  A faster top mirror raised the crossover to 8 to 11 MHz, and M6 at L = 2u added lag at the output. The margin fell to 41 to 52 degrees at fast_hot. M6 is back at L = 1u, the mirror is slower, the Miller capacitor is 1.2 pF and the nulling resistor 42 kOhm, which gives 70.5 to 80 degrees.
+
+GBW short at slow_cold
+  GBW read 4.6 MHz at slow_cold. The fold nodes sat at 0.085 V there, the sinks left saturation, and their output conductance took 24% of the signal current. A floor follower (MFB with a two-diode gate) lifts vcn at slow_cold only, d1 is 0.146 V and GBW is 5.3 MHz.
+
+Supply ripple through the pair well
+  With the pair well on vcn, the follower output that also biases the cascodes, rejection of vss ripple at 1 kHz fell to 32.8 dB at slow_cold (psrr deck with a ripple-free run subtracted), where the first cut gives about 49 dB. vcn carried 0.84 of the vss ripple once the floor follower was on, and the gate-to-bulk capacitance of M1 (0.35 pF in weak inversion) coupled it into x, while M2 passes its share into vref. The well now hangs one Vsg below the common source on MW, so it follows x and vref. The ac response from vss to out is 0.048, 0.053 and 0.050 at tt, slow_cold and fast_hot, against 0.044, 0.041 and 0.051 for the first cut.
