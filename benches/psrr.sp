@@ -20,7 +20,9 @@ vmid mid 0 {vref}
 vtone bath mid sin(0 {tone} {f_ripple} 0 0 90)
 
 * CLOCK
-vck ckin 0 pulse(0 {vdd} {t_clock/2} 1n 1n {t_clock/2-1n} {t_clock})
+* 2 ns edges: with 1 ns, the quiet run at slow_cold stopped with 'timestep too small' inside the
+* clock buffer at 350 us.
+vck ckin 0 pulse(0 {vdd} {t_clock/2} 2n 2n {t_clock/2-2n} {t_clock})
 xck ckin ck vdig vss driver
 
 * GATE LEVELS

@@ -61,7 +61,7 @@ Offset deck timed out
   All ten offset samples timed out at 8 minutes. The 5 MHz pulse source set breakpoints through the 2.5 ms of readout after it had been switched out. The deck now starts settled in readout, reads it for 220 us, and then runs the 5 MHz clock for 100 us. Each pulse train ends where it is switched out.
 
 Input pair gate current
-  Gate tunnelling of the 100u/2u pair put 11.6 pA into x at tt, 5.8 pA at slow_cold and -1.8 pA at fast_hot (noise deck), against 2 pA, so the output stepped by about 9 mV when the clock changed. The current splits into source overlap, channel and drain overlap parts, and only the drain overlap part changes sign. With the well on the common source no pair drain voltage nulls it at tt or slow_cold (see the next entry). The first stage is now folded. The pair well sits one PMOS Vsg (MW) below the common source, and the fold nodes sit two NMOS Vgs below vref. The noise deck reads 1.00, 1.00 and 0.002 pA at tt, slow_cold and fast_hot.
+  Gate tunnelling of the 100u/2u pair put 11.6 pA into x at tt, -5.8 pA at slow_cold and -1.8 pA at fast_hot (noise deck), against 2 pA, so the output stepped by about 9 mV when the clock changed. The current splits into source overlap, channel and drain overlap parts, and only the drain overlap part changes sign. With the well on the common source no pair drain voltage nulls it at tt or slow_cold (see the next entry). The first stage is now folded. The pair well sits one PMOS Vsg (MW) below the common source, and the fold nodes sit two NMOS Vgs below vref. The noise deck reads 1.14, 1.06 and 0.87 pA at tt, slow_cold and fast_hot, with scnet extracted.
 
 Pair drain law from pbias
   Sweeps of one 100u/2u pair device at the first cut's bias, well on source, put the drain voltage that nulls its gate current at -0.01 V (tt), below ground (slow_cold, 3.5 pA left at 0 V) and 0.21 V (fast_hot). A drain level of pbias minus a constant misses by 40 mV at fast_hot, where the current moves by 200 pA per volt of drain. Forward biasing the well lowers Vsg and the channel part, which brings the null up to 0.12 to 0.31 V and leaves a wide window at slow_cold. The fold level follows vref minus two NMOS Vgs instead.
