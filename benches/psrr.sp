@@ -20,8 +20,7 @@ vmid mid 0 {vref}
 vtone bath mid sin(0 {tone} {f_ripple} 0 0 90)
 
 * CLOCK
-* 2 ns edges: with 1 ns, the quiet run at slow_cold stopped with 'timestep too small' inside the
-* clock buffer at 350 us.
+* 2 ns edges, since with 1 ns the quiet run at slow_cold stopped at 350 us inside the buffer.
 vck ckin 0 pulse(0 {vdd} {t_clock/2} 2n 2n {t_clock/2-2n} {t_clock})
 xck ckin ck vdig vss driver
 
@@ -40,9 +39,9 @@ xdut in out vref ck sp sn vdd vss fastpole
 cload out vss 1p
 .ic v(out)={vref} v(xdut.x)={vref} v(in)={vref}
 
-* A 0.5 us step limit stopped 7 of 10 psrr mismatch samples with 'timestep too small' at
-* clock edges; 0.2 us runs through them.
-.tran 0.2u {t_stop}
+* The step limit keeps 'timestep too small' away from the clock edges under mismatch: 0.5 us
+* stopped 7 of 10 samples, and 0.2 us still stopped one (its vss run, at 430 us).
+.tran 0.1u {t_stop}
 
 .control
 save in out vdd vss
