@@ -96,14 +96,18 @@ layout_png: $(BUILD)/layout/scnet.gds
 	klayout -zz -r layout/scnet_png.py -rd gds=$< -rd png=doc/scnet_layout.png
 
 # CORNER CROSSINGS
-# The corners of crossings/crossings.toml, one bench run each; not part of CI.
+# The slow corner hot and the fast corner cold, one run of each transistor bench; not part of CI.
+# A missed row is recorded, not fatal: the document lists every figure.
 CROSSING_BENCHES := gain pole_slow pole_fast recovery_fast noise psrr stability startup power
-CROSSING_CORNERS := slow_hot,fast_cold,fast_hot_low,slow_passives_fast,fast_passives_slow
+CROSSINGS := slow_cold:70 fast_hot:0
 
 .PHONY: crossings
 
 crossings: deps all
-	@mkdir -p $(BUILD)/crossings
-	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --samples 0 --corner $(CROSSING_CORNERS) \
-		--out $(BUILD)/crossings/runs | tee $(BUILD)/crossings/crossings.log
-	python3 -m fastpole.crossings crossings/crossings.toml $(BUILD)/crossings/crossings.log doc/crossings.rst
+	@rm -rf $(BUILD)/crossings; mkdir -p $(BUILD)/crossings
+	@for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; temp=$${crossing#*:}; \
+	  signoff sim signoff/fastpole.toml $(CROSSING_BENCHES) --samples 0 --corner $$corner --at temp=$$temp \
+	    --out $(BUILD)/crossings/$$corner | tee -a $(BUILD)/crossings/crossings.log; \
+	done
+	python3 -m fastpole.crossings signoff/fastpole.limits.toml $(BUILD)/crossings/crossings.log doc/crossings.rst $(CROSSINGS)

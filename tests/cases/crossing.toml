@@ -1,13 +1,13 @@
 [[corner]]
-name = "slow_hot"
+name = "slow_cold"
 process = "ss"
 vdd = 1.08
-temp = 70
+temp = 0
 res = "wcs"
 
 [[corner]]
-name = "fast_cold"
+name = "fast_hot"
 process = "ff"
 vdd = 1.32
-temp = 0
+temp = 70
 res = "bcs"
