@@ -63,17 +63,25 @@ $(BUILD)/cosim/sequencer.vvp: $(SEQUENCER_SOURCES)
 	iverilog -g2012 -Wall -Wno-timescale -s sequencer_cosim -o $@ $(SEQUENCER_SOURCES)
 
 # SEQUENCER TESTBENCH
-# Prints failures, checks and reset_unknowns, and fails only when the simulation does not finish.
-.PHONY: seq_bench
+# Prints failures, checks and reset_unknowns, and fails when the simulation does not finish or one is missing.
+# Under signoff it works in the run's own folder.
+.PHONY: seq_bench seq_flow
+
+SEQ_BENCH_DIR := $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/seq_bench)
 
 seq_bench:
-	@mkdir -p $(BUILD)/seq_bench
-	iverilog -g2012 -Wall -Wno-timescale -s sequencer_tb -o $(BUILD)/seq_bench/sequencer_tb.vvp \
+	@mkdir -p $(SEQ_BENCH_DIR)
+	iverilog -g2012 -Wall -Wno-timescale -s sequencer_tb -o $(SEQ_BENCH_DIR)/sequencer_tb.vvp \
 		tests/sequencer/sequencer_tb.sv rtl/sequencer.sv
-	@vvp -n $(BUILD)/seq_bench/sequencer_tb.vvp > $(BUILD)/seq_bench/run.log; status=$$?; \
-		cat $(BUILD)/seq_bench/run.log; \
-		test $$status -eq 0 && test $$(grep -cE '^(failures|checks|reset_unknowns) = [0-9]+$$' $(BUILD)/seq_bench/run.log) -eq 3 \
-		|| { echo "seq_bench: the simulation did not finish"; exit 1; }
+	@vvp -n $(SEQ_BENCH_DIR)/sequencer_tb.vvp > $(SEQ_BENCH_DIR)/run.log; status=$$?; \
+		cat $(SEQ_BENCH_DIR)/run.log; \
+		test $$status -eq 0 && test $$(grep -cE '^(failures|checks|reset_unknowns) = [0-9]+$$' $(SEQ_BENCH_DIR)/run.log) -eq 3 \
+		|| { echo "seq_bench: the simulation did not finish or left out a figure"; exit 1; }
+
+# SEQUENCER LAYOUT
+# The stock OpenROAD flow in build/seq_flow, then routing DRC, antennas and slack at both corners.
+seq_flow:
+	flow/seq_flow.sh
 
 # SCNET LAYOUT
 # Magic draws the array, switches and Cs from one Tcl script.

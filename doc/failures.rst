@@ -83,3 +83,6 @@ GBW short at slow_cold
 
 Supply ripple through the pair well
   With the pair well on vcn, the follower output that also biases the cascodes, rejection of vss ripple at 1 kHz fell to 32.8 dB at slow_cold (psrr deck with a ripple-free run subtracted), where the first cut gives about 49 dB. vcn carried 0.84 of the vss ripple once the floor follower was on, and the gate-to-bulk capacitance of M1 (0.35 pF in weak inversion) coupled it into x, while M2 passes its share into vref. The well now hangs one Vsg below the common source on MW, so it follows x and vref. The ac response from vss to out is 0.048, 0.053 and 0.050 at tt, slow_cold and fast_hot, against 0.044, 0.041 and 0.051 for the first cut.
+
+Clock switch check lost after hold repair
+  The first seq_flow run stopped in its slow-corner timing session with "no single cell where fast_gate meets clk". The SDC looked for the switch cell among the direct loads of fast_gate, and hold repair had put a delay cell (sg13g2_dlygate4sd3_1) between the register and the switch cell. The SDC now follows the register's whole fanout to the first cell that also takes a clock.
