@@ -17,7 +17,7 @@ vmid mid 0 {vref}
 vstep bath mid pwl(0 0 {t_step} 0 {t_step+0.1u} 5m)
 
 * CLOCK
-vck ckin 0 pulse(0 {vdd} {t_clock/2} 1n 1n {t_clock/2-1n} {t_clock})
+vck ckin 0 pulse(0 {vdd} {t_clock/2} 2n 2n {t_clock/2-2n} {t_clock})
 xck ckin ck vdig vss driver
 
 * GATE LEVELS
