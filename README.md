@@ -14,38 +14,60 @@ Eskar-Fastpole is the recording front end for one electrode of a microelectrode 
 | Block | Form | File |
 |---|---|---|
 | bias | xschem, beta multiplier with start-up | xschem/bias.sch |
-| ota | xschem, two-stage Miller, PMOS pair | xschem/ota.sch |
-| scnet | xschem, C1, C2, Cs, S1, S2 | xschem/scnet.sch |
+| ota | xschem, folded PMOS-pair first stage, Miller second stage | xschem/ota.sch |
+| scnet | xschem, C1, C2, Cs, S1, S2; drawn by a Magic script | xschem/scnet.sch, layout/scnet.tcl |
 | clkgen | xschem, non-overlapping phases | xschem/clkgen.sch |
-| stim | xschem, stimulation pair | xschem/stim.sch |
+| stim | xschem, stimulation pair, each gate driven by two inverters on the channel's rails | xschem/stim.sch |
 | fastpole | hand-written SPICE channel | netlist/fastpole.spice |
-| sequencer | SystemVerilog, run in ngspice through d_cosim | rtl/sequencer.sv |
+| sequencer | SystemVerilog, run in ngspice through d_cosim, routed by the stock OpenROAD flow | rtl/sequencer.sv, flow/ |
+
+The input pair keeps its 100u/2u devices for flicker noise. Their gate current is nulled by the folded first stage, whose fold nodes hold the pair's drains where the drain-overlap part cancels the rest, and the pair's well hangs one Vsg below the common source (doc/failures.rst, "Input pair gate current" and the notes after it).
+
+scnet is drawn as one common-centroid array of 22 cap_cmim units of 1 pF (20 for C1, 2 for C2, top plates on x) in a ring of 30 dummy units, with S1, S2 and Cs beside it. The cell is 410.5 um by 153 um (62,813 um2). `signoff run signoff/scnet.toml` gives zero DRC errors, an LVS match, and a pole ratio from the charge moved per 5 MHz cycle of 2.001e-3, 1.995e-3 and 2.001e-3 at tt, slow_cold and fast_hot on the extracted cell.
+
+![scnet layout](doc/scnet_layout.png)
 
 ## Results
 
-Every figure below comes from the schematic, at tt unless stated, from single-bench runs of `signoff sim signoff/fastpole.toml BENCH --corner CORNER`. No extracted layout and no model exist yet. signoff/pending lists every row still open.
+The figures come from the CI run of 2026-12-22 on a clean clone (`signoff run signoff/fastpole.toml`), with scnet simulated from its extracted layout and the other cells from their schematics, except pole_ratio_slow at fast_hot, which that run lost to a time-step failure (doc/failures.rst, "Pole deck stalled at a clock edge") and which comes from `signoff sim signoff/fastpole.toml pole_slow --corner fast_hot` after the fix. The margin is the distance from the worst figure to its limit. signoff/pending lists every row still open.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| gain_1k | -10.3 to -9.7 V/V | -9.94 / -9.94 / -9.94 V/V | gain, tt / slow_cold / fast_hot |
-| gain_10k | within 3 dB | +0.04 / +0.04 / +0.05 dB | gain, tt / slow_cold / fast_hot |
-| pole_ratio_slow | 1.6e-3 to 2.4e-3 | 2.03e-3 / 1.99e-3 / 2.06e-3 | pole_slow, tt / slow_cold / fast_hot |
-| pole_ratio_fast | 1.6e-3 to 2.4e-3 | 2.05e-3 / 2.01e-3 / 2.07e-3 | pole_fast, tt / slow_cold / fast_hot |
-| noise_in | 15 uV | 9.73 / 9.25 / 11.86 uV (estimate from .noise plus 4kT/R of 800 MOhm) | noise, tt / slow_cold / fast_hot |
-| power | 40 uW | 18.4 uW | power, tt |
-| stability | 60 deg | 75.3 / 81.5 / 68.6 deg | stability, tt / slow_cold / fast_hot |
-| startup_current | 0.1 uA | 1.02 / 0.78 / 1.39 uA | startup, tt / slow_cold / fast_hot |
-| recovery_fast | 40 mV | 21.3 / 19.8 / 23.0 mV | recovery_fast, tt / slow_cold / fast_hot |
-| psrr_1k | 40 dB | 36.3 dB (missed, vss) | psrr, tt |
-| protocol_typical | 450 us | not yet measured | protocol, tt |
+| Row | Limit | tt | slow_cold | fast_hot | Worst margin |
+|---|---|---|---|---|---|
+| gain_1k | -10.3 to -9.7 V/V | -9.951 | -9.953 | -9.943 | 0.24 V/V, fast_hot |
+| gain_10k | within 3 dB of 1 kHz | +0.042 | +0.040 | +0.049 | 2.95 dB, fast_hot |
+| pole_ratio_slow | 1.6e-3 to 2.4e-3 | 2.038e-3 | 1.984e-3 | 2.093e-3 | 0.31e-3, fast_hot |
+| pole_ratio_fast | 1.6e-3 to 2.4e-3 | 2.055e-3 | 2.006e-3 | 2.108e-3 | 0.29e-3, fast_hot |
+| recovery_fast | at most 40 mV | 21.4 | 20.0 | 23.1 | 16.9 mV, fast_hot |
+| protocol_typical | at most 450 us | 415.2 | | | 34.8 us, tt |
+| noise_in | at most 15 uV | 10.38 | 9.81 | 11.95 | 3.05 uV, fast_hot |
+| psrr_1k | at least 40 dB | 45.1 | 44.7 | 44.4 | 4.4 dB, fast_hot |
+| psrr_1k_mismatch | at least 40 dB, 10 samples | 44.9 to 45.7 | | | 4.9 dB |
+| power | at most 40 uW | 27.2 | | | 12.8 uW, tt |
+| stability | at least 60 deg | 75.3 | 79.5 | 70.3 | 10.3 deg, fast_hot |
+| startup_time | at most 100 us | 0 | 0 | 0 | 100 us |
+| startup_current | at least 0.1 uA | 1.02 | 0.78 | 1.39 | 0.68 uA, slow_cold |
+| input_current | -2 to 2 pA | 1.14 | 1.06 | 0.87 | 0.86 pA, tt |
+| input_current_mismatch | -2 to 2 pA, 10 samples | 0.99 to 1.24 | | | 0.76 pA |
 
-The DC current into x is 11.6 pA at tt (noise deck), above the 2 pA budget. It steps the output by about 9 mV when the clock changes, so the protocol row is expected to fail until the first stage of the OTA is redone.
+The noise figure is an estimate from .noise with the switches held in phase 1, with the 800 MOhm switched-capacitor resistor's 4kT/R added analytically. startup_time is 0 us because the reference current is within 5% of its final value before the 100 us supply ramp ends. The stability bench also prints GBW (6.96, 5.34 and 9.01 MHz) and the loop gain at 1 kHz (55.8, 53.6 and 58.0 dB) at tt, slow_cold and fast_hot.
+
+The protocol run at tt takes the baseline from settled readout before the window opens (-1.23 mV) and prints a step of 0.51 mV when the clock changes and a late peak of 8.80 mV after the window closes. It took 1,126 s of ngspice time with 344,388 accepted and 40,690 rejected time points, in a CI run that shared the machine with other work.
+
+Supply rejection at 1 kHz is set by vss at every corner: vdd reads 73.4, 75.2 and 61.1 dB and vss 45.1, 44.7 and 44.4 dB at tt, slow_cold and fast_hot, with the output's drift over the measuring window under 1 mV. An ac analysis at tt of the noise deck's set-up (switches held in phase 1, 44.3 dB for vss) splits the vss path. The extracted scnet holds 55 fF between x and vss, which injects vss ripple into x, and C2 turns that charge into output. Moving it alone to a quiet ground gives 49.6 dB, moving the OTA's vss alone gives 47.5 dB, and moving Cs's bottom plate alone gives 45.8 dB.
+
+Stretch rows, which gate nothing: the offset at 3 sigma over 10 samples is -2.60 mV at the 50 kHz clock and -1.50 mV at 5 MHz (limit 50 mV), and psrr at 1 MHz is missed at slow_cold with 26.0 dB (vdd ripple) against 30 dB, with 29.5 dB at tt and 32.0 dB at fast_hot.
+
+doc/crossings.rst records every transistor row at the slow corner at 70 C and the fast corner at 0 C, which the sign-off corners leave out. doc/design_review.rst lists each case of the two design reviews with the run that covers it, and doc/failures.rst keeps each design failure with its cause and fix.
 
 ## Tools
 
-The project needs the `signoff` command, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. xschem, ngspice with d_cosim, Icarus Verilog, Yosys and the IHP SG13G2 kit under $PDK_ROOT are needed too. The Python packages are in requirements.txt (numpy, scipy, matplotlib, pytest).
+The project needs the `signoff` command, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. xschem, ngspice with d_cosim, Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME and the IHP SG13G2 kit under $PDK_ROOT are needed too. .ci/run installs from Debian's packages any of these that a package provides. The Python packages are in requirements.txt (numpy, scipy, matplotlib, pytest).
 
 ## Commands
 
-- `make protocol` installs the Python packages, builds the netlists and the sequencer, runs the 200 us protocol at tt on transistors, prints its figures and writes build/protocol_tt.png.
-- `make check` installs and builds the same, runs `signoff run` on every configuration in signoff/, runs the tests with pytest and prints signoff/pending. CI runs it through .ci/run.
+- `make all` builds the xschem netlists, the sequencer for d_cosim and the scnet layout (build/layout/scnet.gds).
+- `make protocol` runs the 200 us protocol at tt on transistors, prints its figures and writes build/protocol_tt.png.
+- `make check` runs `signoff run` on each configuration in signoff/ (fastpole.toml for the channel, scnet.toml for the drawn core), prints each run's time, runs the tests with pytest and prints signoff/pending. CI runs it through .ci/run.
+- `make crossings` runs the transistor benches at slow_cold at 70 C and fast_hot at 0 C and writes doc/crossings.rst. It is not part of CI.
+- `make seq_bench` and `make seq_flow` run the sequencer's Icarus bench and its routed flow on their own.
+- `make layout_png` redraws doc/scnet_layout.png from the GDS.
