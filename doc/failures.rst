@@ -88,4 +88,4 @@ Clock switch check lost after hold repair
   The first seq_flow run stopped in its slow-corner timing session with "no single cell where fast_gate meets clk". The SDC looked for the switch cell among the direct loads of fast_gate, and hold repair had put a delay cell (sg13g2_dlygate4sd3_1) between the register and the switch cell. The SDC now follows the register's whole fanout to the first cell that also takes a clock.
 
 Pole deck stalled at a clock edge
-  In CI, pole_slow at fast_hot stopped at 4.69 ms with 'Timestep too small' at node ck, and a rerun of the same deck stopped at the same point, so the stall is not load or chance. The 1 ns edges of the 50 kHz clock source through the kit buffer left the step control no room at one edge. The deck now uses 2 ns edges, as the psrr deck does, and fast_hot reads 2.093e-3.
+  In CI, pole_slow at fast_hot stopped at 4.69 ms with 'Timestep too small' at node ck, and a rerun of the same deck stopped at the same point, so the stall does not depend on the machine's load. The clock source had 1 ns edges into the kit buffer. With 2 ns edges, as in the psrr deck, the same corner runs through and reads 2.093e-3.
