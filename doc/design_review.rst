@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design, and the first whole channel was reviewed again once it ran. The tables keep each failing case, its severity, the fix and the run that covers it, with the result. Unless stated, figures come from the sign-off run of signoff/fastpole.toml in CI, with scnet extracted from its layout and the other cells on the schematic.
+The plan was reviewed against the specification before design, and the first whole channel was reviewed again once it ran. The tables keep each failing case, its severity, the fix and the run that covers it, with the result. Unless stated, figures come from the CI run of 2026-12-22 on a clean clone (`signoff run signoff/fastpole.toml`), with scnet extracted from its layout and the other cells on the schematic.
 
 Review of the plan
 ------------------
@@ -28,7 +28,7 @@ Review of the plan
    * - R4. The protocol margin was counted at tt. fast_hot with a low ratio is the budget case.
      - moderate
      - Ratio centred at 2.0e-3 and held at or above 1.9e-3.
-     - pole_fast is 2.00e-3 at slow_cold, its lowest corner. The model's run at every corner is not built yet.
+     - pole_fast is 2.006e-3 at slow_cold, its lowest corner. The model's run at every corner is not built yet.
    * - R5. The window's close moves the baseline by the DC current into x times 792 MOhm.
      - moderate
      - Recovery judged to 3 ms after the pulse. The current into x is held within 2 pA (R12).
@@ -75,7 +75,7 @@ Review of the first cut
    * - R11. The protocol deck needed about an hour.
      - serious
      - xtrtol beside trtol, the length pins written after reset so there is no power-up window, a start from an operating point solved in readout, and a master clock whose pulse train ends after the window.
-     - protocol: 344,390 accepted and 40,690 rejected time points, about 12 minutes at tt. pole_fast (2.0535e-3) and recovery_fast (21.33 mV) read as before at tt. Recovery 415 us.
+     - protocol at tt: 344,388 accepted and 40,690 rejected time points, 1,126 s in the CI run, which shared the machine with other work, and 739 s when run alone. Recovery 415.2 us. pole_fast (2.055e-3) and recovery_fast (21.4 mV) read as before at tt.
    * - R12. The current into x changed sign across corners.
      - serious
      - Folded first stage whose fold nodes sit two NMOS Vgs below vref, with the pair wells one Vsg below the common source. The pair keeps its area.
