@@ -75,7 +75,7 @@ Review of the first cut
    * - R11. The protocol deck needed about an hour.
      - serious
      - xtrtol beside trtol, the length pins written after reset so there is no power-up window, a start from an operating point solved in readout, and a master clock whose pulse train ends after the window.
-     - protocol at tt: 344,388 accepted and 40,690 rejected time points, 1,126 s in the CI run, which shared the machine with other work, and 739 s when run alone. Recovery 415.2 us. pole_fast (2.055e-3) and recovery_fast (21.4 mV) read as before at tt.
+     - protocol at tt: 344,388 accepted and 40,690 rejected time points, 1,126 s in the CI run, which shared the machine with other work, and 871 s in `make protocol` on a fresh clone. Recovery 415.2 us. pole_fast (2.055e-3) and recovery_fast (21.4 mV) read as before at tt.
    * - R12. The current into x changed sign across corners.
      - serious
      - Folded first stage whose fold nodes sit two NMOS Vgs below vref, with the pair wells one Vsg below the common source. The pair keeps its area.
@@ -87,7 +87,7 @@ Review of the first cut
    * - R14. The main command did not finish.
      - moderate
      - R11. The plot is written before make returns signoff's status.
-     - make protocol on a fresh clone printed the recovery and wrote build/protocol_tt.png.
+     - `make protocol` on a fresh clone of 2026-12-23 printed recovery_us = 415.2 and the late peak of 8.80 mV, and wrote build/protocol_tt.png (29 kB), in 14 min 47 s.
    * - R15. CI installed nothing.
      - minor
      - .ci/run installs from Debian's packages every tool it finds missing, and names a tool that no package provides.

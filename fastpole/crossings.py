@@ -7,6 +7,8 @@ from pathlib import Path
 
 ROW = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<figure>.+?) "
                  r"at (?P<corner>\w+) temp=(?P<temp>[-+0-9.eE]+)$")
+UNMEASURED = re.compile(r"^row (?P<row>\w+), (?P<status>not measured): (?P<figure>.*?"
+                        r"at (?P<corner>\w+) temp=(?P<temp>[-+0-9.eE]+), .*)$")
 
 HEADER = """\
 Corner crossings
@@ -45,7 +47,8 @@ def read_rows(log):
         raise CrossingError(f"{log}: missing")
     rows = []
     for line in log.read_text(errors="replace").splitlines():
-        match = ROW.match(line.strip())
+        line = line.strip()
+        match = UNMEASURED.match(line) or ROW.match(line)
         if match:
             row = match.groupdict()
             row["temp"] = float(row["temp"])

@@ -10,11 +10,17 @@ BOTH = [("slow_cold", 70.0), ("fast_hot", 0.0)]
 
 def test_rows_are_read_with_status_and_place():
     rows = crossings.read_rows(CASES / "crossing.log")
-    assert [row["row"] for row in rows] == ["stability", "noise_in", "stability"]
+    assert [row["row"] for row in rows] == ["stability", "noise_in", "stability", "pole_ratio_slow"]
     assert rows[1]["status"] == "missed on the schematic"
     assert rows[1]["figure"] == "15.5 uV (at most 15)"
     assert [(row["corner"], row["temp"]) for row in rows] == [
-        ("slow_cold", 70.0), ("slow_cold", 70.0), ("fast_hot", 0.0)]
+        ("slow_cold", 70.0), ("slow_cold", 70.0), ("fast_hot", 0.0), ("fast_hot", 0.0)]
+
+
+def test_row_without_value_is_kept_with_its_reason():
+    rows = crossings.read_rows(CASES / "crossing.log")
+    assert rows[3]["status"] == "not measured"
+    assert "Timestep too small" in rows[3]["figure"]
 
 
 def test_document_groups_rows_by_crossing():

@@ -51,13 +51,13 @@ The figures come from the CI run of 2026-12-22 on a clean clone (`signoff run si
 
 The noise figure is an estimate from .noise with the switches held in phase 1, with the 800 MOhm switched-capacitor resistor's 4kT/R added analytically. startup_time is 0 us because the reference current is within 5% of its final value before the 100 us supply ramp ends. The stability bench also prints GBW (6.96, 5.34 and 9.01 MHz) and the loop gain at 1 kHz (55.8, 53.6 and 58.0 dB) at tt, slow_cold and fast_hot.
 
-The protocol run at tt takes the baseline from settled readout before the window opens (-1.23 mV) and prints a step of 0.51 mV when the clock changes and a late peak of 8.80 mV after the window closes. It took 1,126 s of ngspice time with 344,388 accepted and 40,690 rejected time points, in a CI run that shared the machine with other work.
+The protocol run at tt takes the baseline from settled readout before the window opens (-1.23 mV) and prints a step of 0.51 mV when the clock changes and a late peak of 8.80 mV after the window closes. It takes 344,388 accepted and 40,690 rejected time points, 871 s of ngspice time in `make protocol` on a fresh clone and 1,126 s in the CI run, where it shared the machine with other work.
 
 Supply rejection at 1 kHz is set by vss at every corner: vdd reads 73.4, 75.2 and 61.1 dB and vss 45.1, 44.7 and 44.4 dB at tt, slow_cold and fast_hot, with the output's drift over the measuring window under 1 mV. An ac analysis at tt of the noise deck's set-up (switches held in phase 1, 44.3 dB for vss) splits the vss path. The extracted scnet holds 55 fF between x and vss, which injects vss ripple into x, and C2 turns that charge into output. Moving it alone to a quiet ground gives 49.6 dB, moving the OTA's vss alone gives 47.5 dB, and moving Cs's bottom plate alone gives 45.8 dB.
 
 Stretch rows, which gate nothing: the offset at 3 sigma over 10 samples is -2.60 mV at the 50 kHz clock and -1.50 mV at 5 MHz (limit 50 mV), and psrr at 1 MHz is missed at slow_cold with 26.0 dB (vdd ripple) against 30 dB, with 29.5 dB at tt and 32.0 dB at fast_hot.
 
-doc/crossings.rst records every transistor row at the slow corner at 70 C and the fast corner at 0 C, which the sign-off corners leave out. doc/design_review.rst lists each case of the two design reviews with the run that covers it, and doc/failures.rst keeps each design failure with its cause and fix.
+doc/crossings.rst records every transistor row at the slow corner at 70 C and the fast corner at 0 C, which the sign-off corners leave out. There the current into x reads 2.23 pA at the slow corner at 70 C, outside the project's own 2 pA row, which would step the baseline by 1.8 mV when the clock changes. doc/design_review.rst lists each case of the two design reviews with the run that covers it, and doc/failures.rst keeps each design failure with its cause and fix.
 
 ## Tools
 
