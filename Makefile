@@ -52,6 +52,15 @@ protocol: deps all
 clean:
 	rm -rf $(BUILD)
 
+# DATASHEET
+# doc/datasheet.rst and its plots, from the sign-off output under RUN (a build folder)
+RUN ?= $(BUILD)
+
+.PHONY: datasheet
+
+datasheet: deps
+	python3 -m fastpole.datasheet $(RUN)
+
 # SEQUENCER FOR D_COSIM
 SEQUENCER_SOURCES := cosim/sequencer_cosim.sv rtl/sequencer.sv
 

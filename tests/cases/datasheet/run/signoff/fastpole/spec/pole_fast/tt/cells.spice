@@ -1,0 +1,2 @@
+* The cells of bench pole_fast
+* scnet, extracted by Magic

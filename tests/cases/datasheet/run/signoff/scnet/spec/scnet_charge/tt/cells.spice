@@ -1,0 +1,2 @@
+* The cells of bench scnet_charge
+* scnet, extracted by Magic
