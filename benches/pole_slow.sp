@@ -33,7 +33,7 @@ xdut in out vref ck sp sn vdd vss fastpole
 cload out vss 1p
 .ic v(out)={vref} v(xdut.x)={vref} v(in)={vref}
 
-.tran 0.5u {t_stop}
+.tran 0.2u {t_stop}
 
 .control
 save out ck

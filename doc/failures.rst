@@ -88,4 +88,4 @@ Clock switch check lost after hold repair
   The first seq_flow run stopped in its slow-corner timing session with "no single cell where fast_gate meets clk". The SDC looked for the switch cell among the direct loads of fast_gate, and hold repair had put a delay cell (sg13g2_dlygate4sd3_1) between the register and the switch cell. The SDC now follows the register's whole fanout to the first cell that also takes a clock.
 
 Pole deck stalled at a clock edge
-  In CI, pole_slow at fast_hot stopped at 4.69 ms with 'Timestep too small' at node ck, and a rerun of the same deck stopped at the same point, so the stall does not depend on the machine's load. The clock source had 1 ns edges into the kit buffer. With 2 ns edges, as in the psrr deck, the same corner runs through and reads 2.093e-3.
+  In CI, pole_slow at fast_hot stopped at 4.69 ms with 'Timestep too small' at node ck, and a rerun of the same deck stopped at the same point, so the stall does not depend on the machine's load. With 2 ns clock edges instead of 1 ns, tt stopped at 0.63 ms (node ck) and fast_hot at 0 C at 0.35 ms (node xelectrode.e). The deck's 0.5 us print step was also its step limit, where the gain deck, which never stalled, uses 0.2 us. Step limits of 1 and 2 us stalled too, while 0.25 us, 0.2 us and trapezoidal integration each ran through, with ratios within 0.1% of each other. The deck now uses 0.2 us and 2 ns edges and reads 2.038e-3, 1.984e-3 and 2.092e-3 at tt, slow_cold and fast_hot, and 2.096e-3 at fast_hot at 0 C.

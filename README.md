@@ -35,7 +35,7 @@ The figures come from the CI run of 2026-12-22 on a clean clone (`signoff run si
 |---|---|---|---|---|---|
 | gain_1k | -10.3 to -9.7 V/V | -9.951 | -9.953 | -9.943 | 0.24 V/V, fast_hot |
 | gain_10k | within 3 dB of 1 kHz | +0.042 | +0.040 | +0.049 | 2.95 dB, fast_hot |
-| pole_ratio_slow | 1.6e-3 to 2.4e-3 | 2.038e-3 | 1.984e-3 | 2.093e-3 | 0.31e-3, fast_hot |
+| pole_ratio_slow | 1.6e-3 to 2.4e-3 | 2.038e-3 | 1.984e-3 | 2.092e-3 | 0.31e-3, fast_hot |
 | pole_ratio_fast | 1.6e-3 to 2.4e-3 | 2.055e-3 | 2.006e-3 | 2.108e-3 | 0.29e-3, fast_hot |
 | recovery_fast | at most 40 mV | 21.4 | 20.0 | 23.1 | 16.9 mV, fast_hot |
 | protocol_typical | at most 450 us | 415.2 | | | 34.8 us, tt |
