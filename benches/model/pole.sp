@@ -1,0 +1,46 @@
+Eskar-Fastpole model block run: channel step response at the 50 kHz clock
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/netlist/fastpole.spice
+.include $ROOT/benches/fixture.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* TIMING
+* The model runs the same step and both are fitted over t_span from t_skip after it.
+.param t_step=100u t_skip=200u t_span=2m t_clock=20u t_stop=2.32m step=5m
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vss vss 0 0
+vdig vdig 0 {vdd}
+vmid mid 0 {vref}
+
+* STEP AT THE BATH
+vstep bath mid pwl(0 0 {t_step} 0 {t_step+0.1u} {step})
+
+* CLOCK
+vck ckin 0 pulse(0 {vdd} {t_clock/2} 1n 1n {t_clock/2-1n} {t_clock})
+xck ckin ck vdig vss driver
+
+* GATE LEVELS
+rsp vdig sp 10k
+rsn sn 0 10k
+
+* CHANNEL
+xelectrode bath in electrode
+rref mid vref 10k
+xdut in out vref ck sp sn vdd vss fastpole
+cload out vss 1p
+.ic v(out)={vref} v(xdut.x)={vref} v(in)={vref}
+
+.tran 0.5u {t_stop}
+
+.control
+save out ck
+run
+set wr_singlescale
+set wr_vecnames
+wrdata pole.txt v(out) v(ck)
+echo "block run complete"
+.endc
+.end
