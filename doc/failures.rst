@@ -83,3 +83,12 @@ GBW short at slow_cold
 
 Supply ripple through the pair well
   With the pair well on vcn, the follower output that also biases the cascodes, rejection of vss ripple at 1 kHz fell to 32.8 dB at slow_cold (psrr deck with a ripple-free run subtracted), where the first cut gives about 49 dB. vcn carried 0.84 of the vss ripple once the floor follower was on, and the gate-to-bulk capacitance of M1 (0.35 pF in weak inversion) coupled it into x, while M2 passes its share into vref. The well now hangs one Vsg below the common source on MW, so it follows x and vref. The ac response from vss to out is 0.048, 0.053 and 0.050 at tt, slow_cold and fast_hot, against 0.044, 0.041 and 0.051 for the first cut.
+
+Cs per cycle read low by an integrating measure
+  The model's scnet run first took the charge per cycle with `meas tran ... integ` of the held sources' currents. At 5 MHz it read 25.10, 25.12, 25.35 and 25.60 fF with step limits of 0.5, 0.2, 0.1 and 0.05 ns at tt, since the switch edges last tens of picoseconds and the measure integrates only the saved points. Each source's current now feeds a current-controlled source into 1 pF inside the simulation, which reads 25.62 to 25.65 fF at every step limit. benches/scnet_charge.sp still integrates at 0.1 ns and reads about 1% low.
+
+Amplifier noise not white plus 1/f
+  A white plus 1/f fit of the model's noise run (electrode noiseless) missed the density by 21% at tt and 48% at fast_hot, at the 100 Hz end. The rest falls as 1/f^2: current noise into x, referred through C1 like the switched-capacitor resistor's 4kT/R, equal to the shot noise of about 25 pA at tt and 97 pA at fast_hot although the net DC current is near 1 pA. The fit has a third term for it and now stays within 0.5%.
+
+Leakage into x counted twice in the model
+  The model first added the scnet's charge per cycle, as measured at each clock, to the channel's DC current into x. At 50 kHz that charge holds the network's own junction leakage into x (0.38 pA at fast_hot over a 20 us period), which the channel's operating point already includes, and the baseline step read 1.03 mV at fast_hot. The charge per cycle is now split into injection and leakage from its values at the two clocks, and only the injection is added. The step reads 0.72 mV.

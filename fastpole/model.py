@@ -28,6 +28,7 @@ TOLERANCE = 10e-3
 BASELINE_PERIODS = 2
 READOUT_BEFORE = 5                      # readout periods simulated before the window opens
 LEAD_MEAN = 10e-6                       # fast periods before the pulse that give the lead level
+RESIDUAL_AT = 450e-6                    # after the pulse, where the residue is printed
 BAND = (100.0, 10e3)
 ELECTRON = 1.602176634e-19
 
@@ -43,8 +44,7 @@ class Parameters:
     c_x: float                          # F, amplifier input at x
     cs_slow: float                      # F, charge per cycle over x - out at 50 kHz
     cs_fast: float                      # F, the same at 5 MHz
-    inject_slow: float                  # C per cycle into x at 50 kHz
-    inject_fast: float                  # C per cycle into x at 5 MHz
+    inject: float                       # C per cycle into x from the switches
     a0: float                           # V/V
     gbw: float                          # Hz
     clip_low: float                     # V
@@ -59,16 +59,13 @@ class Parameters:
     def cs(self, clock):
         return self.cs_slow if clock == SLOW_CLOCK else self.cs_fast
 
-    def inject(self, clock):
-        return self.inject_slow if clock == SLOW_CLOCK else self.inject_fast
-
 
 # PARAMETERS FROM THE BLOCK RUNS
 # Each printed name, the field it sets and its scale. ratio_slow and ratio_fast set Cs from C2.
 PRINTED = {
     "c1_pf": ("c1", 1e-12), "c2_pf": ("c2", 1e-12), "c_in_pf": ("c_in", 1e-12),
     "cin_pf": ("c_x", 1e-12), "cs_slow_ff": ("cs_slow", 1e-15), "cs_fast_ff": ("cs_fast", 1e-15),
-    "inject_slow_fc": ("inject_slow", 1e-15), "inject_fast_fc": ("inject_fast", 1e-15),
+    "inject_fc": ("inject", 1e-15),
     "gbw_mhz": ("gbw", 1e6), "clip_low_v": ("clip_low", 1.0),
     "clip_high_v": ("clip_high", 1.0), "ix_pa": ("ix", 1e-12), "ron_kohm": ("ron", 1e3),
     "leak_na": ("leak", 1e-9),
@@ -96,7 +93,17 @@ def noise_fit(frequency, density, low, high, c1):
     return float(white), float(flicker), float(current), worst
 
 
+def scnet_charges(figures):
+    """Charge per cycle that the switches inject into x, and the network's DC leakage into x.
+    The scnet run gives their sum at each clock, q + I / fck. The leakage is left out of the
+    model's charge per cycle because the channel's DC current into x already holds it."""
+    slow, fast = figures["inject_slow_fc"] * 1e-15, figures["inject_fast_fc"] * 1e-15
+    leakage = (slow - fast) / (1 / SLOW_CLOCK - 1 / FAST_CLOCK)
+    return fast - leakage / FAST_CLOCK, leakage
+
+
 def from_blocks(figures, tables, corner):
+    inject, _ = scnet_charges(figures)
     white, flicker, current, _ = noise_fit(post.column(tables["channel"], "frequency"),
                                            post.column(tables["channel"], "inoise_spectrum"), *BAND,
                                            figures["c1_pf"] * 1e-12)
@@ -105,7 +112,7 @@ def from_blocks(figures, tables, corner):
         c1=figures["c1_pf"] * 1e-12, c2=figures["c2_pf"] * 1e-12,
         c_in=(figures["in_total_pf"] - figures["c1_pf"]) * 1e-12, c_x=figures["cin_pf"] * 1e-12,
         cs_slow=figures["cs_slow_ff"] * 1e-15, cs_fast=figures["cs_fast_ff"] * 1e-15,
-        inject_slow=figures["inject_slow_fc"] * 1e-15, inject_fast=figures["inject_fast_fc"] * 1e-15,
+        inject=inject,
         a0=10 ** (figures["a0_db"] / 20), gbw=figures["gbw_mhz"] * 1e6,
         clip_low=figures["clip_low_v"], clip_high=figures["clip_high_v"],
         ix=figures["ix_pa"] * 1e-12, ron=figures["ron_kohm"] * 1e3, leak=figures["leak_na"] * 1e-9,
@@ -271,7 +278,7 @@ class Channel:
         """S1 closes: Cs and the switches' charge join x."""
         event = np.eye(SIZE)
         event[X_CHARGE, CS_VOLTAGE] += self.p.cs(clock)
-        event[X_CHARGE, ONE] += self.p.inject(clock)
+        event[X_CHARGE, ONE] += self.p.inject
         return event
 
     def leave(self, clock):
@@ -372,8 +379,12 @@ def judge(ends, means, opening, start, end, close):
     lead = (ends > start - LEAD_MEAN + margin) & (ends <= start + margin)
     if not np.any(late) or not np.any(lead):
         raise measure.MeasureError("no periods after the window or before the pulse")
+    peak = np.argmax(np.abs(means[late] - baseline))
+    residual = np.nonzero(ends >= end + RESIDUAL_AT - margin)[0][0]
     return {"recovery": recovery, "baseline": baseline, "ends": ends, "means": means,
-            "late_peak": float(np.max(np.abs(means[late] - baseline))),
+            "residual": float(means[residual] - baseline),
+            "late_peak": float(np.abs(means[late][peak] - baseline)),
+            "late_peak_time": float(ends[late][peak] - end),
             "lead_step": float(np.mean(means[lead]) - baseline)}
 
 
@@ -433,7 +444,7 @@ def report(p, figures, tables):
         # Parameters taken
         ("c1_pf", p.c1 * 1e12), ("c2_pf", p.c2 * 1e12), ("c_in_pf", p.c_in * 1e12),
         ("cin_pf", p.c_x * 1e12), ("cs_slow_ff", p.cs_slow * 1e15), ("cs_fast_ff", p.cs_fast * 1e15),
-        ("inject_slow_fc", p.inject_slow * 1e15), ("inject_fast_fc", p.inject_fast * 1e15),
+        ("inject_fc", p.inject * 1e15), ("scnet_leak_pa", scnet_charges(figures)[1] * 1e12),
         ("a0_db", 20 * math.log10(p.a0)), ("gbw_mhz", p.gbw / 1e6),
         ("clip_low_v", p.clip_low), ("clip_high_v", p.clip_high), ("ix_pa", p.ix * 1e12),
         ("ron_kohm", p.ron / 1e3), ("leak_na", p.leak * 1e9),
@@ -459,7 +470,8 @@ def report(p, figures, tables):
 
         # Protocol
         ("baseline_mv", run["baseline"] * 1e3), ("baseline_step_mv", baseline_step(p) * 1e3),
-        ("lead_step_mv", run["lead_step"] * 1e3), ("late_peak_mv", run["late_peak"] * 1e3),
+        ("lead_step_mv", run["lead_step"] * 1e3), ("residual_450_mv", run["residual"] * 1e3),
+        ("late_peak_mv", run["late_peak"] * 1e3), ("late_peak_us", run["late_peak_time"] * 1e6),
         ("recovery_us", run["recovery"] * 1e6),
     ]
     for name, value in figures_printed:

@@ -12,7 +12,7 @@ CASES = Path(__file__).parent / "cases"
 
 IDEAL = model.Parameters(
     vdd=1.2, vref=0.6, temp=27, c1=20e-12, c2=2e-12, c_in=0.0, c_x=0.0, cs_slow=25e-15,
-    cs_fast=25e-15, inject_slow=0.0, inject_fast=0.0, a0=1e9, gbw=1e12, clip_low=-10.0,
+    cs_fast=25e-15, inject=0.0, a0=1e9, gbw=1e12, clip_low=-10.0,
     clip_high=10.0, ix=0.0, ron=1e3, leak=0.0, white=0.0, flicker=0.0, x_noise=0.0)
 
 # Close to the figures of the tt block runs
@@ -21,7 +21,7 @@ TYPICAL = dataclasses.replace(
     cs_fast=25.64e-15, a0=49000.0, gbw=6.96e6, clip_low=0.0, clip_high=1.19, ix=1.14e-12,
     ron=618.0, leak=0.05e-9, white=(45e-9) ** 2, flicker=(3.3e-6) ** 2, x_noise=2 * 1.6e-19 * 25e-12)
 
-TIMING = {"t_step": 100e-6, "t_skip": 200e-6, "t_span": 2e-3, "t_stop": 2.32e-3, "step": 5e-3}
+TIMING = {"t_step": 100e-6, "t_skip": 500e-6, "t_span": 1.7e-3, "t_stop": 2.32e-3, "step": 5e-3}
 
 
 def decay_per_period(parameters, clock, periods=60, skip=20):
@@ -116,6 +116,14 @@ def test_pair_drives_the_electrode_node():
     assert leaky.nodes(50e3, False)[0] @ leaky.settled(50e3) == pytest.approx(10e-9 * 200e3, rel=1e-3)
 
 
+def test_scnet_charges_split_into_injection_and_leakage():
+    # 0.3 fC per cycle and 0.5 pA of leakage: 0.3 + 10 fC per cycle at 50 kHz, 0.3 + 0.1 at 5 MHz
+    for inject, leakage in ((0.3e-15, 0.5e-12), (-0.3e-15, 0.5e-12), (0.3e-15, -0.5e-12)):
+        figures = {"inject_slow_fc": (inject + leakage / 50e3) * 1e15,
+                   "inject_fast_fc": (inject + leakage / 5e6) * 1e15}
+        assert model.scnet_charges(figures) == pytest.approx((inject, leakage), rel=1e-9)
+
+
 def test_current_into_x_sets_offset_and_step():
     leaky = dataclasses.replace(IDEAL, ix=2e-12)
     channel = model.Channel(leaky)
@@ -126,7 +134,7 @@ def test_current_into_x_sets_offset_and_step():
 
 
 def test_injected_charge_gives_the_same_offset_at_both_clocks():
-    injecting = dataclasses.replace(IDEAL, inject_slow=0.5e-15, inject_fast=0.5e-15)
+    injecting = dataclasses.replace(IDEAL, inject=0.5e-15)
     channel = model.Channel(injecting)
     for clock in (50e3, 5e6):
         assert channel.settled(clock)[model.OUT] == pytest.approx(-0.5e-15 / 25e-15, rel=1e-3)
@@ -189,6 +197,7 @@ def test_recovery_of_a_known_decay():
     for sign in (1, -1):
         run, _ = judged(lambda after: np.where(after > 0, sign * 40e-3 * np.exp(-after / 100e-6), 0.0))
         assert run["recovery"] == pytest.approx(100e-6 * math.log(4), abs=0.4e-6)
+        assert run["residual"] == pytest.approx(sign * 40e-3 * math.exp(-4.5), rel=5e-3)
     slower, _ = judged(lambda after: np.where(after > 0, 40e-3 * np.exp(-after / 200e-6), 0.0))
     assert slower["recovery"] == pytest.approx(200e-6 * math.log(4), abs=0.4e-6)
 
@@ -207,6 +216,8 @@ def test_late_peak_takes_the_larger_excursion_either_way():
     for first, second in ((12e-3, -7e-3), (-7e-3, 12e-3), (7e-3, -12e-3)):
         run, _ = judged(bumps(first, second))
         assert run["late_peak"] == pytest.approx(12e-3)
+        peak_time = 700e-6 if abs(first) > abs(second) else 900e-6
+        assert run["late_peak_time"] == pytest.approx(peak_time, abs=20e-6)
         later = 960e-6 if abs(second) > 10e-3 else 760e-6
         assert run["recovery"] == pytest.approx(later, abs=20e-6)
 
@@ -268,9 +279,11 @@ def test_electrode_noise_against_its_integral():
 def test_input_noise_adds_in_quadrature():
     total, amplifier, electrode, resistor = model.input_noise(TYPICAL)
     assert total == pytest.approx(math.sqrt(amplifier ** 2 + electrode ** 2 + resistor ** 2))
-    assert amplifier ** 2 == pytest.approx(model.integrated_noise(TYPICAL.white, TYPICAL.flicker, 100, 10e3) ** 2 +
-                                           model.current_noise(TYPICAL.x_noise, TYPICAL.c1, 100, 10e3) ** 2)
-    assert resistor == pytest.approx(measure.sc_resistor_noise(27, 1 / (50e3 * 25.67e-15), 20.07e-12, 100, 10e3))
+    voltage = model.integrated_noise(TYPICAL.white, TYPICAL.flicker, 100, 10e3)
+    current = model.current_noise(TYPICAL.x_noise, TYPICAL.c1, 100, 10e3)
+    assert amplifier == pytest.approx(math.hypot(voltage, current))
+    readout = 1 / (50e3 * 25.67e-15)
+    assert resistor == pytest.approx(measure.sc_resistor_noise(27, readout, 20.07e-12, 100, 10e3))
 
 
 # PARAMETER READER
