@@ -19,7 +19,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from fastpole import measure, post  # noqa: E402
+from fastpole import measure, model, post  # noqa: E402
 
 CHANNEL = "fastpole"
 ARRAY = "scnet"
@@ -391,6 +391,9 @@ def protocol_picture(run, corner, row, path):
     figures = bench_figures(run, "protocol", corner, row.name, ["recovery_us"])
     agrees(run, row.name, corner, figures["recovery_us"])
     curves = [Curve(source(run, row), protocol["times_us"], protocol["offsets_mv"])]
+    model_recovery = corner_value(run, "recovery_protocol", corner)
+    if model_recovery is not None:
+        curves.append(Curve("model", *model_trace(run_folder(run, "model", corner) / model.TRACE)))
     tolerance = protocol["tolerance_mv"]
 
     figure, axes = new_picture()
@@ -408,7 +411,18 @@ def protocol_picture(run, corner, row, path):
     axes.legend(loc="upper right", fontsize=7)
     save_picture(figure, path)
     return {"recovery": recovery, "baseline_mv": (protocol["baseline"] - setting["params"]["vref"]) * 1e3,
-            "late_peak_mv": figures.get("late_peak_mv")}
+            "late_peak_mv": figures.get("late_peak_mv"), "model_recovery": model_recovery}
+
+
+def model_trace(path):
+    """The model's period ends after the pulse's end and its period means less its baseline, in us and mV."""
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"{path}: {error}") from error
+    if table.shape[1] != 2 or len(table) < 10 or not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise DatasheetError(f"{path}: not two finite columns of rising times")
+    return table[:, 0] * 1e6, table[:, 1] * 1e3
 
 
 def pole_picture(run, path):
@@ -730,7 +744,14 @@ def curves_section(run, out, names):
         if shown["late_peak_mv"] is not None:
             caption += (f", and after the window closes its period mean peaks again at "
                         f"{number(shown['late_peak_mv'])} mV from the baseline")
-        parts.append(figure_block(names["protocol"], caption + "."))
+        caption += "."
+        if shown["model_recovery"] is None:
+            caption += f" The model bench gave no value at {corner}, so the model's curve is not drawn."
+        else:
+            caption += (f" The model's curve, from the model bench at {corner} in the same run with its "
+                        f"parameters from that corner's block runs, recovers {number(shown['model_recovery'])} us "
+                        f"after the pulse ends.")
+        parts.append(figure_block(names["protocol"], caption))
 
     missing = pole_picture(run, out / names["pole"])
     caption = (f"Pole against clock, fL = ratio x fck from the exponential fit of the pole_slow (50 kHz) and "

@@ -30,6 +30,7 @@ READOUT_BEFORE = 5                      # readout periods simulated before the w
 LEAD_MEAN = 10e-6                       # fast periods before the pulse that give the lead level
 RESIDUAL_AT = 450e-6                    # after the pulse, where the residue is printed
 BAND = (100.0, 10e3)
+TRACE = "model_protocol.txt"            # the protocol's period means, for the datasheet
 ELECTRON = 1.602176634e-19
 
 
@@ -361,7 +362,7 @@ def protocol(p, substeps=8):
                 (FAST_CLOCK, periods_in(TAIL, FAST_CLOCK), False),
                 (SLOW_CLOCK, after, False)]
     ends, means, _ = run_schedule(channel, channel.settled(SLOW_CLOCK), schedule)
-    return judge(ends, means, opening, start, end, close)
+    return {**judge(ends, means, opening, start, end, close), "end": end}
 
 
 def judge(ends, means, opening, start, end, close):
@@ -429,9 +430,17 @@ def transistor_pole_ratio(table, vdd, timing):
 
 # FIGURES
 
-def report(p, figures, tables):
+def write_trace(run, path):
+    """Period ends after the pulse's end and period means less the baseline, in seconds and volts."""
+    table = np.column_stack((run["ends"] - run["end"], run["means"] - run["baseline"]))
+    np.savetxt(path, table, fmt="%.9e", header="time_after_pulse offset", comments="")
+
+
+def report(p, figures, tables, trace=None):
     timing = blocks.deck_parameters("pole")
     run = protocol(p)
+    if trace is not None:
+        write_trace(run, trace)
     noise, amplifier, electrode, resistor = input_noise(p)
     *_, noise_fit_error = noise_fit(post.column(tables["channel"], "frequency"),
                                     post.column(tables["channel"], "inoise_spectrum"), *BAND, p.c1)
@@ -504,7 +513,7 @@ def main(argv=None):
         parameters = from_blocks(figures, tables, corner)
         for setting in arguments.set:
             parameters = override(parameters, setting)
-        report(parameters, figures, tables)
+        report(parameters, figures, tables, None if arguments.reuse else folder / TRACE)
     except measure.MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

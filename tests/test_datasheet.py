@@ -244,3 +244,22 @@ def test_source_needs_one_kind_of_netlist(case):
     (case / "run/signoff/fastpole/spec/pole_fast/fast_hot/cells.spice").write_text("* scnet\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.source(run, rows["pole_ratio_fast"])
+
+
+def test_model_trace_in_us_and_mv(tmp_path):
+    path = tmp_path / "model_protocol.txt"
+    path.write_text("time_after_pulse offset\n" + "".join(f"{k * 20e-6:.6e} {k * 1e-3:.6e}\n" for k in range(12)))
+    times, offsets = datasheet.model_trace(path)
+    assert times[3] == pytest.approx(60.0)
+    assert offsets[3] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("text", [None, "", "time_after_pulse offset\n1e-5 2e-3\n",
+                                  "time_after_pulse offset\n" + "1e-5 x\n" * 12,
+                                  "time_after_pulse offset\n" + "".join(f"{-k * 1e-5} 0\n" for k in range(12))])
+def test_model_trace_missing_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "model_protocol.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.model_trace(path)

@@ -380,3 +380,20 @@ def test_command_fails_on_missing_or_broken_runs(tmp_path, capsys):
     (tmp_path / "pole.txt").write_text("time v(out) v(ck)\n0 0.6 0\n1e-6 0.6\n")
     assert model.main(["--reuse", str(tmp_path)]) == 1
     assert "model:" in capsys.readouterr().err
+
+
+def test_trace_is_taken_from_the_pulse_end_and_the_baseline(tmp_path):
+    run = {"ends": np.array([1.0, 2.0, 3.0]), "means": np.array([0.1, 0.4, 0.2]), "end": 1.5, "baseline": 0.1}
+    model.write_trace(run, tmp_path / "trace.txt")
+    table = np.loadtxt(tmp_path / "trace.txt", skiprows=1)
+    assert table[:, 0] == pytest.approx([-0.5, 0.5, 1.5])
+    assert table[:, 1] == pytest.approx([0.0, 0.3, 0.1])
+
+
+def test_protocol_trace_stays_within_tolerance_from_its_recovery(tmp_path):
+    run = model.protocol(TYPICAL)
+    model.write_trace(run, tmp_path / "trace.txt")
+    times, offsets = np.loadtxt(tmp_path / "trace.txt", skiprows=1).T
+    held = (times >= run["recovery"]) & (times <= model.HORIZON)
+    assert np.all(np.abs(offsets[held]) <= model.TOLERANCE)
+    assert np.any(np.abs(offsets[(times > 0) & (times < run["recovery"])]) > model.TOLERANCE)
