@@ -31,16 +31,30 @@ xc2a c2 0 cap_cmim w={unit} l={unit}
 xc2b c2 0 cap_cmim w={unit} l={unit}
 vc2 c2 0 pwl(0 {vref} 0.5u {vref} 0.51u {vref+0.1})
 
+* CHARGE METERS
+* The currents of vx and vc2 are integrated on 1 pF inside the simulation (1 V per pC). The
+* switch edges last tens of picoseconds, and a measure that integrates the saved points read Cs
+* about 1% low.
+fqx 0 qx vx 1
+cqx qx 0 1p
+rqx qx 0 1e15
+fqc2 0 qc2 vc2 1
+cqc2 qc2 0 1p
+rqc2 qc2 0 1e15
+.ic v(qx)=0 v(qc2)=0
+
 .control
-save i(vx) i(vxheld) i(vc2) i(vclk) v(vdd) v(ph1) v(ph1b) v(ph2) v(ph2b)
+save i(vxheld) i(vclk) v(vdd) v(ph1) v(ph1b) v(ph2) v(ph2b) v(qx) v(qc2)
 
 * FAST CLOCK
 tran 0.1n 3.2u
 let mid = v(vdd)[0]/2
 let low = v(vdd)[0]/10
 let high = v(vdd)[0]*0.9
-meas tran qx integ i(vx) from=1.2u to=3.2u
-meas tran qc2 integ i(vc2) from=0.4u to=1.2u
+meas tran qx_start find v(qx) at=1.2u
+meas tran qx_end find v(qx) at=3.2u
+meas tran qc2_start find v(qc2) at=0.4u
+meas tran qc2_end find v(qc2) at=1.2u
 meas tran ihold avg i(vxheld) from=1.2u to=3.2u
 meas tran iclk avg i(vclk) from=1.2u to=3.2u
 meas tran gap12 trig v(ph1) val=$&mid td=2u fall=1 targ v(ph2) val=$&mid td=2u rise=1
@@ -49,8 +63,8 @@ meas tran skew1 trig v(ph1) val=$&mid td=2u fall=1 targ v(ph1b) val=$&mid td=2u 
 meas tran skew2 trig v(ph2) val=$&mid td=2u fall=1 targ v(ph2b) val=$&mid td=2u rise=1
 meas tran rise1 trig v(ph1) val=$&low td=2u rise=1 targ v(ph1) val=$&high td=2u rise=1
 meas tran fall1b trig v(ph1b) val=$&high td=2u fall=1 targ v(ph1b) val=$&low td=2u fall=1
-let cs_eff_ff = -qx/(10*0.1)*1e15
-let c2_pf = -qc2/0.1*1e12
+let cs_eff_ff = -(qx_end - qx_start)/(10*0.1)*1e3
+let c2_pf = -(qc2_end - qc2_start)/0.1
 let ratio = cs_eff_ff*1e-3/(2*pi*c2_pf)
 let ron_s1_kohm = 0.01/(-ihold)*1e-3
 let nonoverlap_ns = (gap12 + gap21 - abs(gap12 - gap21))/2*1e9
@@ -64,9 +78,10 @@ set c2 = $&c2_pf
 alterparam fck=50k
 reset
 tran 2n 60u
-meas tran qxs integ i(vx) from=20u to=60u
+meas tran qxs_start find v(qx) at=20u
+meas tran qxs_end find v(qx) at=60u
 meas tran iclks avg i(vclk) from=20u to=60u
-let cs_eff_slow_ff = -qxs/(2*0.1)*1e15
+let cs_eff_slow_ff = -(qxs_end - qxs_start)/(2*0.1)*1e3
 let ratio_slow = cs_eff_slow_ff*1e-3/(2*pi*$c2)
 let iclk_slow_ua = -iclks*1e6
 print cs_eff_slow_ff ratio_slow iclk_slow_ua

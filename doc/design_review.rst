@@ -24,7 +24,7 @@ Review of the plan
    * - R3. S1 and S2 have no device above threshold at mid-rail at slow_cold.
      - moderate
      - Switches 0.6u/0.13u for at most 0.2 MOhm at slow_cold and 1 fF of channel charge at fast_hot.
-     - scnet_charge on the extracted scnet (signoff/scnet.toml): ratio 2.001e-3, 1.995e-3 and 2.001e-3 at tt, slow_cold and fast_hot.
+     - scnet_charge on the extracted scnet (`signoff run signoff/scnet.toml`): ratio 2.041e-3, 1.986e-3 and 2.097e-3 at tt, slow_cold and fast_hot.
    * - R4. The protocol margin was counted at tt. fast_hot with a low ratio is the budget case.
      - moderate
      - Ratio centred at 2.0e-3 and held at or above 1.9e-3.

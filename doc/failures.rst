@@ -91,7 +91,7 @@ Pole deck stalled at a clock edge
   In CI, pole_slow at fast_hot stopped at 4.69 ms with 'Timestep too small' at node ck, and a rerun of the same deck stopped at the same point, so the stall does not depend on the machine's load. With 2 ns clock edges instead of 1 ns, tt stopped at 0.63 ms (node ck) and fast_hot at 0 C at 0.35 ms (node xelectrode.e). The deck's 0.5 us print step was also its step limit, where the gain deck, which never stalled, uses 0.2 us. Step limits of 1 and 2 us stalled too, while 0.25 us, 0.2 us and trapezoidal integration each ran through, with ratios within 0.1% of each other. The deck now uses 0.2 us and 2 ns edges and reads 2.038e-3, 1.984e-3 and 2.092e-3 at tt, slow_cold and fast_hot, and 2.096e-3 at fast_hot at 0 C.
 
 Cs per cycle read low by an integrating measure
-  The model's scnet run first took the charge per cycle with `meas tran ... integ` of the held sources' currents. At 5 MHz it read 25.10, 25.12, 25.35 and 25.60 fF with step limits of 0.5, 0.2, 0.1 and 0.05 ns at tt, since the switch edges last tens of picoseconds and the measure integrates only the saved points. Each source's current now feeds a current-controlled source into 1 pF inside the simulation, which reads 25.62 to 25.65 fF at every step limit. benches/scnet_charge.sp still integrates at 0.1 ns and reads about 1% low.
+  The model's scnet run first took the charge per cycle with `meas tran ... integ` of the held sources' currents. At 5 MHz it read 25.10, 25.12, 25.35 and 25.60 fF with step limits of 0.5, 0.2, 0.1 and 0.05 ns at tt, since the switch edges last tens of picoseconds and the measure integrates only the saved points. Each source's current now feeds a current-controlled source into 1 pF inside the simulation, which reads 25.62 to 25.65 fF at every step limit. benches/scnet_charge.sp, the scnet configuration's own bench, integrated the same way at 0.1 ns and read 2.001e-3, 1.995e-3 and 2.001e-3 at tt, slow_cold and fast_hot. With the same charge meters it reads 2.041e-3, 1.986e-3 and 2.097e-3 (`signoff run signoff/scnet.toml`), against pole_fast's 2.055e-3, 2.006e-3 and 2.108e-3 on the whole channel.
 
 Amplifier noise not white plus 1/f
   A white plus 1/f fit of the model's noise run (electrode noiseless) missed the density by 21% at tt and 48% at fast_hot, at the 100 Hz end. The rest falls as 1/f^2: current noise into x, referred through C1 like the switched-capacitor resistor's 4kT/R, equal to the shot noise of about 25 pA at tt and 97 pA at fast_hot although the net DC current is near 1 pA. The fit has a third term for it and now stays within 0.5%.

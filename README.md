@@ -23,7 +23,7 @@ Eskar-Fastpole is the recording front end for one electrode of a microelectrode 
 
 The input pair keeps its 100u/2u devices for flicker noise. Their gate current is nulled by the folded first stage, whose fold nodes hold the pair's drains where the drain-overlap part cancels the rest, and the pair's well hangs one Vsg below the common source (doc/failures.rst, "Input pair gate current" and the notes after it).
 
-scnet is drawn as one common-centroid array of 22 cap_cmim units of 1 pF (20 for C1, 2 for C2, top plates on x) in a ring of 30 dummy units, with S1, S2 and Cs beside it. The cell is 410.5 um by 153 um (62,813 um2). `signoff run signoff/scnet.toml` gives zero DRC errors, an LVS match, and a pole ratio from the charge moved per 5 MHz cycle of 2.001e-3, 1.995e-3 and 2.001e-3 at tt, slow_cold and fast_hot on the extracted cell.
+scnet is drawn as one common-centroid array of 22 cap_cmim units of 1 pF (20 for C1, 2 for C2, top plates on x) in a ring of 30 dummy units, with S1, S2 and Cs beside it. The cell is 410.5 um by 153 um (62,813 um2). `signoff run signoff/scnet.toml` gives zero DRC errors, an LVS match, and a pole ratio from the charge moved per 5 MHz cycle of 2.041e-3, 1.986e-3 and 2.097e-3 at tt, slow_cold and fast_hot on the extracted cell.
 
 ![scnet layout](doc/scnet_layout.png)
 
