@@ -57,6 +57,21 @@ Supply rejection at 1 kHz is set by vss at every corner: vdd reads 73.4, 75.2 an
 
 Stretch rows, which gate nothing: the offset at 3 sigma over 10 samples is -2.60 mV at the 50 kHz clock and -1.50 mV at 5 MHz (limit 50 mV), and psrr at 1 MHz is missed at slow_cold with 26.0 dB (vdd ripple) against 30 dB, with 29.5 dB at tt and 32.0 dB at fast_hot.
 
+The model (fastpole/model.py, the `model` bench) takes its parameters at each corner from five short block runs of the cells that signoff hands it, with scnet extracted, and simulates the 200 us protocol clock period by clock period. It judges recovery as the protocol bench does. doc/model_runs.rst describes its block runs and equations and records the budget-case runs at fast_hot.
+
+| Row | Limit | tt | slow_cold | fast_hot | Worst margin |
+|---|---|---|---|---|---|
+| recovery_protocol (model) | at most 450 us | 419.2 | 411.6 | 422.8 | 27.2 us, fast_hot |
+| model_agreement (fL at 50 kHz, model against a transistor transient) | at most 10% | 0.05 | 0.21 | 0.80 | 9.2%, fast_hot |
+
+At tt the model recovers at 419.2 us and the transistor protocol at 415.2 us, with late peaks of 9.15 and 8.80 mV. doc/datasheet.rst draws the two traces together. At fast_hot the model's late peak, 880 us after the pulse, sits 0.38 mV below the 10 mV limit, so it is the margin to watch. Forcing the fast ratio to 1.6e-3 or the current into x to +2 pA there makes the protocol fail (960 us and 1000 us), so the pole and input-current rows do not hold recovery by themselves.
+
+The sequencer passes its self-checking Icarus bench (seq_bench: 0 failures in 1,686,972 checks, 0 unknown outputs after reset) and goes through the kit's stock OpenROAD flow (seq_flow) with 0 routing DRC and 0 antenna violations. With a 5% derate its worst setup and hold slack are 19.64 and 0.48 ns at the slow corner and 19.85 and 0.17 ns at the fast corner.
+
+Four planted faults are [[fault]] entries, each a patch applied to a copy. clkgen_ph1b_input (the ph1b driver fed from the ph1 node, so S1's PMOS conducts in phase 2) fails gain_1k, scnet_cs_mim (the Cs MIM drawn 3.05 um instead of 3.55 um in layout/scnet.tcl) fails recovery_protocol through the model, sequencer_switch_edge (the clock switch gated on the rising edge) fails seq_failures, and x_via_missing in signoff/scnet.toml (the via under x's exit strap missing, which cuts S1 off from x) fails charge_pole_ratio.
+
+doc/datasheet.rst is the IP's datasheet, written by `make datasheet RUN=BUILD_DIR` from a CI run's sign-off output.
+
 doc/crossings.rst records every transistor row at the slow corner at 70 C and the fast corner at 0 C, which the sign-off corners leave out. There the current into x reads 2.23 pA at the slow corner at 70 C, outside the project's own 2 pA row, which would step the baseline by 1.8 mV when the clock changes. doc/design_review.rst lists each case of the two design reviews with the run that covers it, and doc/failures.rst keeps each design failure with its cause and fix.
 
 ## Tools
