@@ -28,11 +28,11 @@ Review of the plan
    * - R4. The protocol margin was counted at tt. fast_hot with a low ratio is the budget case.
      - moderate
      - Ratio centred at 2.0e-3 and held at or above 1.9e-3.
-     - pole_fast is 2.006e-3 at slow_cold, its lowest corner. The model's run at every corner is not built yet.
+     - pole_fast is 2.006e-3 at slow_cold, its lowest corner. The model bench's recovery_us is 419.2, 411.6 and 422.8 us at tt, slow_cold and fast_hot. At fast_hot the model recovers at 434.6 us with the fast ratio forced to 1.9e-3 and fails at 960 us with 1.6e-3 (doc/model_runs.rst).
    * - R5. The window's close moves the baseline by the DC current into x times 792 MOhm.
      - moderate
      - Recovery judged to 3 ms after the pulse. The current into x is held within 2 pA (R12).
-     - noise prints 1.14, 1.06 and 0.87 pA at tt, slow_cold and fast_hot. The protocol's late peak is 8.8 mV at tt.
+     - noise prints 1.14, 1.06 and 0.87 pA at tt, slow_cold and fast_hot. The protocol's late peak is 8.80 mV at tt, and the model's, to 3 ms at every corner, is 9.15, 8.40 and 9.62 mV. With the current into x forced to +2 pA at fast_hot the model fails at 1000 us, and with -2 pA it recovers at 399.8 us.
    * - R6. The CPU budget did not add up.
      - moderate
      - Only recovery_fast and protocol run the sequencer. Other benches clock ck from a source and start from .ic.
