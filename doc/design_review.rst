@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design, and the first whole channel was reviewed again once it ran. The tables keep each failing case, its severity, the fix and the run that covers it, with the result. Unless stated, figures come from the CI run of 2026-12-22 on a clean clone (`signoff run signoff/fastpole.toml`), with scnet extracted from its layout and the other cells on the schematic.
+The plan was reviewed against the specification before design, and the first whole channel was reviewed again once it ran. The tables keep each failing case, its severity, the fix and the run that covers it, with the result. Unless stated, figures come from the CI run of 2026-12-23 on a clean clone (`signoff run signoff/fastpole.toml`, SIGNOFF PASS), with scnet extracted from its layout and the other cells on the schematic.
 
 Review of the plan
 ------------------
@@ -75,7 +75,7 @@ Review of the first cut
    * - R11. The protocol deck needed about an hour.
      - serious
      - xtrtol beside trtol, the length pins written after reset so there is no power-up window, a start from an operating point solved in readout, and a master clock whose pulse train ends after the window.
-     - protocol at tt: 344,388 accepted and 40,690 rejected time points, 1,126 s in the CI run, which shared the machine with other work, and 871 s in `make protocol` on a fresh clone. Recovery 415.2 us. pole_fast (2.055e-3) and recovery_fast (21.4 mV) read as before at tt.
+     - protocol at tt: 344,388 accepted and 40,690 rejected time points, 881 s of ngspice time in the CI run and 871 s in `make protocol` on a fresh clone. The whole CI run took 31 minutes. Recovery 415.2 us. pole_fast (2.055e-3) and recovery_fast (21.4 mV) read as before at tt.
    * - R12. The current into x changed sign across corners.
      - serious
      - Folded first stage whose fold nodes sit two NMOS Vgs below vref, with the pair wells one Vsg below the common source. The pair keeps its area.
@@ -95,7 +95,7 @@ Review of the first cut
    * - R16. CI's run-time table read 0 s for runs that timed out.
      - minor
      - Each run's time comes from its log's creation and last write, or from the time-out where the run was stopped, and a run that gave no value is marked. The offset deck starts settled and reads 220 us of readout.
-     - CI's table lists every run. offset_slow and offset_fast print over their 10 samples.
+     - CI's table lists every run. In the CI run of 2026-12-22 the pole_slow run that stalled at fast_hot was listed as 'stopped, no value: ratio' after 129 s. offset_slow and offset_fast print over their 10 samples.
    * - R17. At fast_hot the stimulation PMOS turned vdd ripple into input current.
      - serious
      - stim drives each gate through two inverters on the channel's own vdd and vss.

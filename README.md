@@ -29,7 +29,7 @@ scnet is drawn as one common-centroid array of 22 cap_cmim units of 1 pF (20 for
 
 ## Results
 
-The figures come from the CI run of 2026-12-22 on a clean clone (`signoff run signoff/fastpole.toml`), with scnet simulated from its extracted layout and the other cells from their schematics, except pole_ratio_slow at fast_hot, which that run lost to a time-step failure (doc/failures.rst, "Pole deck stalled at a clock edge") and which comes from `signoff sim signoff/fastpole.toml pole_slow --corner fast_hot` after the fix. The margin is the distance from the worst figure to its limit. signoff/pending lists every row still open.
+The figures come from the CI run of 2026-12-23 on a clean clone (`signoff run signoff/fastpole.toml`, SIGNOFF PASS), with scnet simulated from its extracted layout and the other cells from their schematics. The margin is the distance from the worst figure to its limit. signoff/pending lists every row still open.
 
 | Row | Limit | tt | slow_cold | fast_hot | Worst margin |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ The figures come from the CI run of 2026-12-22 on a clean clone (`signoff run si
 
 The noise figure is an estimate from .noise with the switches held in phase 1, with the 800 MOhm switched-capacitor resistor's 4kT/R added analytically. startup_time is 0 us because the reference current is within 5% of its final value before the 100 us supply ramp ends. The stability bench also prints GBW (6.96, 5.34 and 9.01 MHz) and the loop gain at 1 kHz (55.8, 53.6 and 58.0 dB) at tt, slow_cold and fast_hot.
 
-The protocol run at tt takes the baseline from settled readout before the window opens (-1.23 mV) and prints a step of 0.51 mV when the clock changes and a late peak of 8.80 mV after the window closes. It takes 344,388 accepted and 40,690 rejected time points, 871 s of ngspice time in `make protocol` on a fresh clone and 1,126 s in the CI run, where it shared the machine with other work.
+The protocol run at tt takes the baseline from settled readout before the window opens (-1.23 mV) and prints a step of 0.51 mV when the clock changes and a late peak of 8.80 mV after the window closes. It takes 344,388 accepted and 40,690 rejected time points and 881 s of ngspice time in the CI run (871 s in `make protocol` on a fresh clone). The whole CI run took 31 minutes on 8 cores.
 
 Supply rejection at 1 kHz is set by vss at every corner: vdd reads 73.4, 75.2 and 61.1 dB and vss 45.1, 44.7 and 44.4 dB at tt, slow_cold and fast_hot, with the output's drift over the measuring window under 1 mV. An ac analysis at tt of the noise deck's set-up (switches held in phase 1, 44.3 dB for vss) splits the vss path. The extracted scnet holds 55 fF between x and vss, which injects vss ripple into x, and C2 turns that charge into output. Moving it alone to a quiet ground gives 49.6 dB, moving the OTA's vss alone gives 47.5 dB, and moving Cs's bottom plate alone gives 45.8 dB.
 
