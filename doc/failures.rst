@@ -88,7 +88,7 @@ Clock switch check lost after hold repair
   The first seq_flow run stopped in its slow-corner timing session with "no single cell where fast_gate meets clk". The SDC looked for the switch cell among the direct loads of fast_gate, and hold repair had put a delay cell (sg13g2_dlygate4sd3_1) between the register and the switch cell. The SDC now follows the register's whole fanout to the first cell that also takes a clock.
 
 Pole deck stalled at a clock edge
-  In CI, pole_slow at fast_hot stopped at 4.69 ms with 'Timestep too small' at node ck, and a rerun of the same deck stopped at the same point, so the stall does not depend on the machine's load. With 2 ns clock edges instead of 1 ns, tt stopped at 0.63 ms (node ck) and fast_hot at 0 C at 0.35 ms (node xelectrode.e). The deck's 0.5 us print step was also its step limit, where the gain deck, which never stalled, uses 0.2 us. Step limits of 1 and 2 us stalled too, while 0.25 us, 0.2 us and trapezoidal integration each ran through, with ratios within 0.1% of each other. The deck now uses 0.2 us and 2 ns edges and reads 2.038e-3, 1.984e-3 and 2.092e-3 at tt, slow_cold and fast_hot, and 2.096e-3 at fast_hot at 0 C.
+  In CI, pole_slow at fast_hot stopped at 4.69 ms with 'Timestep too small' at node ck, and a rerun of the same deck stopped at the same point, so the stall does not depend on the machine's load. With 2 ns clock edges instead of 1 ns, tt stopped at 0.63 ms (node ck) and fast_hot at 0 C at 0.35 ms (node xelectrode.e). The deck's 0.5 us print step was also its step limit, where the gain deck, which never stalled, uses 0.2 us. Step limits of 1 and 2 us stalled too, while 0.25 us, 0.2 us and trapezoidal integration each ran through, with ratios within 0.1% of each other. The deck now uses 0.2 us and 2 ns edges and reads 2.038e-3, 1.984e-3 and 2.092e-3 at tt, slow_cold and fast_hot, and 2.096e-3 at fast_hot at 0 C. The model's pole block run had the same 0.5 us step and 1 ns edges and did not stall, but it now uses 0.2 us and 2 ns too, and its fl_error_pct moves from 0.05, 0.21 and 0.80% to 0.05, 0.25 and 0.91% at tt, slow_cold and fast_hot.
 
 Cs per cycle read low by an integrating measure
   The model's scnet run first took the charge per cycle with `meas tran ... integ` of the held sources' currents. At 5 MHz it read 25.10, 25.12, 25.35 and 25.60 fF with step limits of 0.5, 0.2, 0.1 and 0.05 ns at tt, since the switch edges last tens of picoseconds and the measure integrates only the saved points. Each source's current now feeds a current-controlled source into 1 pF inside the simulation, which reads 25.62 to 25.65 fF at every step limit. benches/scnet_charge.sp, the scnet configuration's own bench, integrated the same way at 0.1 ns and read 2.001e-3, 1.995e-3 and 2.001e-3 at tt, slow_cold and fast_hot. With the same charge meters it reads 2.041e-3, 1.986e-3 and 2.097e-3 (`signoff run signoff/scnet.toml`), against pole_fast's 2.055e-3, 2.006e-3 and 2.108e-3 on the whole channel.

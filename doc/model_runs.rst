@@ -42,7 +42,7 @@ Equations
 Results at the corners
 ----------------------
 
-Command: ``signoff sim signoff/fastpole.toml model --corner CORNER``, run once at each corner. The bench took 1 min 15 s to 1 min 30 s per corner on one core, most of it in the pole and scnet runs. Transistor figures are the block runs'.
+Command: ``signoff sim signoff/fastpole.toml model --corner CORNER``, run once at each corner. The bench took 1 min 15 s to 1 min 30 s per corner on one core, most of it in the pole and scnet runs. The fL row comes from the pole block run with a 0.2 us step limit (doc/failures.rst, "Pole deck stalled at a clock edge"), and the other figures did not move with it. Transistor figures are the block runs'.
 
 .. list-table::
    :header-rows: 1
@@ -57,12 +57,12 @@ Command: ``signoff sim signoff/fastpole.toml model --corner CORNER``, run once a
      - 422.8
    * - fl_error_pct (at most 10)
      - 0.05
-     - 0.21
-     - 0.80
+     - 0.25
+     - 0.91
    * - fL, model / transistor (Hz)
-     - 102.4 / 102.4
+     - 102.4 / 102.3
      - 99.5 / 99.7
-     - 106.0 / 105.1
+     - 106.0 / 105.0
    * - Residue 450 us after the pulse (mV)
      - 7.63
      - 7.12

@@ -21,7 +21,7 @@ vmid mid 0 {vref}
 vstep bath mid pwl(0 0 {t_step} 0 {t_step+0.1u} {step})
 
 * CLOCK
-vck ckin 0 pulse(0 {vdd} {t_clock/2} 1n 1n {t_clock/2-1n} {t_clock})
+vck ckin 0 pulse(0 {vdd} {t_clock/2} 2n 2n {t_clock/2-2n} {t_clock})
 xck ckin ck vdig vss driver
 
 * GATE LEVELS
@@ -35,7 +35,7 @@ xdut in out vref ck sp sn vdd vss fastpole
 cload out vss 1p
 .ic v(out)={vref} v(xdut.x)={vref} v(in)={vref}
 
-.tran 0.5u {t_stop}
+.tran 0.2u {t_stop}
 
 .control
 save out ck

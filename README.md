@@ -62,7 +62,7 @@ The model (fastpole/model.py, the `model` bench) takes its parameters at each co
 | Row | Limit | tt | slow_cold | fast_hot | Worst margin |
 |---|---|---|---|---|---|
 | recovery_protocol (model) | at most 450 us | 419.2 | 411.6 | 422.8 | 27.2 us, fast_hot |
-| model_agreement (fL at 50 kHz, model against a transistor transient) | at most 10% | 0.05 | 0.21 | 0.80 | 9.2%, fast_hot |
+| model_agreement (fL at 50 kHz, model against a transistor transient) | at most 10% | 0.05 | 0.25 | 0.91 | 9.1%, fast_hot |
 
 At tt the model recovers at 419.2 us and the transistor protocol at 415.2 us, with late peaks of 9.15 and 8.80 mV. doc/datasheet.rst draws the two traces together. At fast_hot the model's late peak, 880 us after the pulse, sits 0.38 mV below the 10 mV limit, so it is the margin to watch. Forcing the fast ratio to 1.6e-3 or the current into x to +2 pA there makes the protocol fail (960 us and 1000 us), so the pole and input-current rows do not hold recovery by themselves.
 
