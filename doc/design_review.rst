@@ -75,7 +75,7 @@ Review of the first cut
    * - R11. The protocol deck needed about an hour.
      - serious
      - xtrtol beside trtol, the length pins written after reset so there is no power-up window, a start from an operating point solved in readout, and a master clock whose pulse train ends after the window.
-     - protocol at tt: 344,388 accepted and 40,690 rejected time points, 881 s of ngspice time in the CI run and 871 s in `make protocol` on a fresh clone. The whole CI run took 31 minutes. Recovery 415.2 us. pole_fast (2.055e-3) and recovery_fast (21.4 mV) read as before at tt.
+     - protocol at tt: 344,388 accepted and 40,690 rejected time points, 782 s of ngspice time in the CI run and 871 s in `make protocol` on a fresh clone. The whole CI run took 28 minutes. Recovery 415.2 us. pole_fast (2.055e-3) and recovery_fast (21.4 mV) read as before at tt.
    * - R12. The current into x changed sign across corners.
      - serious
      - Folded first stage whose fold nodes sit two NMOS Vgs below vref, with the pair wells one Vsg below the common source. The pair keeps its area.

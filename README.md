@@ -23,7 +23,7 @@ Eskar-Fastpole is the recording front end for one electrode of a microelectrode 
 
 The input pair keeps its 100u/2u devices for flicker noise. Their gate current is nulled by the folded first stage, whose fold nodes hold the pair's drains where the drain-overlap part cancels the rest, and the pair's well hangs one Vsg below the common source (doc/failures.rst, "Input pair gate current" and the notes after it).
 
-scnet is drawn as one common-centroid array of 22 cap_cmim units of 1 pF (20 for C1, 2 for C2, top plates on x) in a ring of 30 dummy units, with S1, S2 and Cs beside it. The cell is 410.5 um by 153 um (62,813 um2). `signoff run signoff/scnet.toml` gives zero DRC errors, an LVS match, and a pole ratio from the charge moved per 5 MHz cycle of 2.041e-3, 1.986e-3 and 2.097e-3 at tt, slow_cold and fast_hot on the extracted cell.
+scnet is drawn as one common-centroid array of 22 cap_cmim units of 1 pF (20 for C1, 2 for C2, top plates on x) in a ring of 30 dummy units, with S1, S2 and Cs beside it. The cell is 410.5 um by 153 um (62,813 um2). `signoff run signoff/scnet.toml` in the same CI run gives zero DRC errors, an LVS match, and a pole ratio from the charge moved per 5 MHz cycle of 2.041e-3, 1.986e-3 and 2.097e-3 at tt, slow_cold and fast_hot on the extracted cell.
 
 ![scnet layout](doc/scnet_layout.png)
 
@@ -51,7 +51,7 @@ The figures come from the CI run of 2026-12-23 on a clean clone (`signoff run si
 
 The noise figure is an estimate from .noise with the switches held in phase 1, with the 800 MOhm switched-capacitor resistor's 4kT/R added analytically. startup_time is 0 us because the reference current is within 5% of its final value before the 100 us supply ramp ends. The stability bench also prints GBW (6.96, 5.34 and 9.01 MHz) and the loop gain at 1 kHz (55.8, 53.6 and 58.0 dB) at tt, slow_cold and fast_hot.
 
-The protocol run at tt takes the baseline from settled readout before the window opens (-1.23 mV) and prints a step of 0.51 mV when the clock changes and a late peak of 8.80 mV after the window closes. It takes 344,388 accepted and 40,690 rejected time points and 881 s of ngspice time in the CI run (871 s in `make protocol` on a fresh clone). The whole CI run took 31 minutes on 8 cores.
+The protocol run at tt takes the baseline from settled readout before the window opens (-1.23 mV) and prints a step of 0.51 mV when the clock changes and a late peak of 8.80 mV after the window closes. It takes 344,388 accepted and 40,690 rejected time points and 782 s of ngspice time in the CI run (871 s in `make protocol` on a fresh clone). The whole CI run took 28 minutes on 8 cores.
 
 Supply rejection at 1 kHz is set by vss at every corner: vdd reads 73.4, 75.2 and 61.1 dB and vss 45.1, 44.7 and 44.4 dB at tt, slow_cold and fast_hot, with the output's drift over the measuring window under 1 mV. An ac analysis at tt of the noise deck's set-up (switches held in phase 1, 44.3 dB for vss) splits the vss path. The extracted scnet holds 55 fF between x and vss, which injects vss ripple into x, and C2 turns that charge into output. Moving it alone to a quiet ground gives 49.6 dB, moving the OTA's vss alone gives 47.5 dB, and moving Cs's bottom plate alone gives 45.8 dB.
 
