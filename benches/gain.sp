@@ -12,7 +12,7 @@ Eskar-Fastpole mid-band gain, 50 kHz clock
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
-vdig vdig 0 {vdd}
+vdig vdig 0 {vdig}
 vmid mid 0 {vref}
 
 * TONES AT THE BATH
@@ -21,7 +21,7 @@ vtone1 tone1 mid sin(0 {tone} {f_low} 0 0 90)
 vtone2 bath tone1 sin(0 {tone} {f_high} 0 0 90)
 
 * CLOCK
-vck ckin 0 pulse(0 {vdd} {t_clock/2} 1n 1n {t_clock/2-1n} {t_clock})
+vck ckin 0 pulse(0 {vdig} {t_clock/2} 1n 1n {t_clock/2-1n} {t_clock})
 xck ckin ck vdig vss driver
 
 * GATE LEVELS
@@ -29,11 +29,12 @@ xck ckin ck vdig vss driver
 * holding a level did under mismatch.
 rsp vdig sp 10k
 rsn sn 0 10k
+ren en 0 10k
 
 * CHANNEL
 xelectrode bath in electrode
 rref mid vref 10k
-xdut in out vref ck sp sn vdd vss fastpole
+xdut in out vref ck sp sn en vdd vss fastpole
 cload out vss 1p
 .ic v(out)={vref} v(xdut.x)={vref} v(in)={vref}
 

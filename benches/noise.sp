@@ -10,7 +10,7 @@ Eskar-Fastpole input-referred noise, switches held in phase 1
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
-vdig vdig 0 {vdd}
+vdig vdig 0 {vdig}
 vmid mid 0 {vref}
 
 * SOURCE AT THE BATH
@@ -24,11 +24,12 @@ rck vdig ck 10k
 * holding a level did under mismatch.
 rsp vdig sp 10k
 rsn sn 0 10k
+ren en 0 10k
 
 * CHANNEL
 xelectrode bath in electrode
 rref mid vref 10k
-xdut in out vref ck sp sn vdd vss fastpole
+xdut in out vref ck sp sn en vdd vss fastpole
 cload out vss 1p
 
 * DC PATH ACROSS C2

@@ -12,15 +12,15 @@ Eskar-Fastpole output offset at both clocks
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
-vdig vdig 0 {vdd}
+vdig vdig 0 {vdig}
 vmid mid 0 {vref}
 vbath bath mid 0
 
 * CLOCK
 * 50 kHz until t_fast, then 5 MHz. The change falls in a low half of both clocks, and each
 * pulse train sets breakpoints only while it is in use.
-vck_slow ck_slow 0 pulse(0 {vdd} 10u 1n 1n {10u-1n} 20u {floor(t_fast/20u)})
-vck_fast ck_fast 0 pulse(0 {vdd} {t_fast+100n} 1n 1n 99n 200n)
+vck_slow ck_slow 0 pulse(0 {vdig} 10u 1n 1n {10u-1n} 20u {floor(t_fast/20u)})
+vck_fast ck_fast 0 pulse(0 {vdig} {t_fast+100n} 1n 1n 99n 200n)
 bck ckin 0 v = time < {t_fast+50n} ? v(ck_slow) : v(ck_fast)
 xck ckin ck vdig vss driver
 
@@ -29,11 +29,12 @@ xck ckin ck vdig vss driver
 * holding a level did under mismatch.
 rsp vdig sp 10k
 rsn sn 0 10k
+ren en 0 10k
 
 * CHANNEL
 xelectrode bath in electrode
 rref mid vref 10k
-xdut in out vref ck sp sn vdd vss fastpole
+xdut in out vref ck sp sn en vdd vss fastpole
 cload out vss 1p
 
 * SETTLED START

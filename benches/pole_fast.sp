@@ -10,14 +10,14 @@ Eskar-Fastpole pole ratio at the 5 MHz clock
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
-vdig vdig 0 {vdd}
+vdig vdig 0 {vdig}
 vmid mid 0 {vref}
 
 * STEP AT THE BATH
 vstep bath mid pwl(0 0 {t_step} 0 {t_step+0.1u} 5m)
 
 * CLOCK
-vck ckin 0 pulse(0 {vdd} 0 1n 1n {t_clock/2-1n} {t_clock})
+vck ckin 0 pulse(0 {vdig} 0 1n 1n {t_clock/2-1n} {t_clock})
 xck ckin ck vdig vss driver
 
 * GATE LEVELS
@@ -25,11 +25,12 @@ xck ckin ck vdig vss driver
 * holding a level did under mismatch.
 rsp vdig sp 10k
 rsn sn 0 10k
+ren en 0 10k
 
 * CHANNEL
 xelectrode bath in electrode
 rref mid vref 10k
-xdut in out vref ck sp sn vdd vss fastpole
+xdut in out vref ck sp sn en vdd vss fastpole
 cload out vss 1p
 .ic v(out)={vref} v(xdut.x)={vref} v(in)={vref}
 

@@ -6,12 +6,12 @@ Eskar-Fastpole supply power, 50 kHz clock
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
-vdig vdig 0 {vdd}
+vdig vdig 0 {vdig}
 vmid mid 0 {vref}
 vbath bath mid 0
 
 * CLOCK
-vck ckin 0 pulse(0 {vdd} 10u 1n 1n {10u-1n} 20u)
+vck ckin 0 pulse(0 {vdig} 10u 1n 1n {10u-1n} 20u)
 xck ckin ck vdig vss driver
 
 * GATE LEVELS
@@ -19,11 +19,12 @@ xck ckin ck vdig vss driver
 * holding a level did under mismatch.
 rsp vdig sp 10k
 rsn sn 0 10k
+ren en 0 10k
 
 * CHANNEL
 xelectrode bath in electrode
 rref mid vref 10k
-xdut in out vref ck sp sn vdd vss fastpole
+xdut in out vref ck sp sn en vdd vss fastpole
 cload out vss 1p
 .ic v(out)={vref} v(xdut.x)={vref} v(in)={vref}
 

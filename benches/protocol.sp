@@ -17,7 +17,7 @@ Eskar-Fastpole 200 us stimulation protocol with its fast-mode window
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
-vdig vdig 0 {vdd}
+vdig vdig 0 {vdig}
 vmid mid 0 {vref}
 vbath bath mid 0
 
@@ -26,13 +26,13 @@ vbath bath mid 0
 * window has closed, and a sine of the same phase takes over at a low point. The pulse's
 * breakpoints made readout cost 0.2 s per simulated us against 0.05 s with the sine, whose
 * edges the bridge sees at the next time point, within t_max.
-vclk_pulse clk_pulse 0 pulse(0 {vdd} 100n 1n 1n 99n 200n {floor(t_precise/200n)})
-vclk_sine clk_sine 0 sin({vdd/2} {vdd/2} 5meg 100.5n)
+vclk_pulse clk_pulse 0 pulse(0 {vdig} 100n 1n 1n 99n 200n {floor(t_precise/200n)})
+vclk_sine clk_sine 0 sin({vdig/2} {vdig/2} 5meg 100.5n)
 bclk clk 0 v = time < {100n + 200n*floor(t_precise/200n) - 49.5n} ? v(clk_pulse) : v(clk_sine)
 
 * SEQUENCER
-vrst rst_in 0 pwl(0 0 1u 0 1.001u {vdd})
-vstim stim_in 0 pwl(0 0 {t_stim} 0 {t_stim+1n} {vdd})
+vrst rst_in 0 pwl(0 0 1u 0 1.001u {vdig})
+vstim stim_in 0 pwl(0 0 {t_stim} 0 {t_stim+1n} {vdig})
 vpolarity polarity 0 0
 vhold hold_in 0 0
 xrst rst_in rst_n vdig vss driver
@@ -43,7 +43,8 @@ xseq clk rst_n stim polarity fast_hold ck sp sn fast busy vdig vss seqdrive lead
 * CHANNEL
 xelectrode bath in electrode
 rref mid vref 10k
-xdut in out vref ck sp sn vdd vss fastpole
+ren vdig en 10k
+xdut in out vref ck sp sn en vdd vss fastpole
 cload out vss 1p
 
 * SETTLED START

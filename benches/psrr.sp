@@ -13,7 +13,7 @@ Eskar-Fastpole supply rejection at 1 kHz, 50 kHz clock
 * SUPPLIES WITH RIPPLE
 vdd vdd 0 sin({vdd} {ripple_vdd} {f_ripple})
 vss vss 0 sin(0 {ripple_vss} {f_ripple})
-vdig vdig 0 {vdd}
+vdig vdig 0 {vdig}
 vmid mid 0 {vref}
 
 * TONE AT THE BATH
@@ -21,7 +21,7 @@ vtone bath mid sin(0 {tone} {f_ripple} 0 0 90)
 
 * CLOCK
 * 2 ns edges, since with 1 ns the quiet run at slow_cold stopped at 350 us inside the buffer.
-vck ckin 0 pulse(0 {vdd} {t_clock/2} 2n 2n {t_clock/2-2n} {t_clock})
+vck ckin 0 pulse(0 {vdig} {t_clock/2} 2n 2n {t_clock/2-2n} {t_clock})
 xck ckin ck vdig vss driver
 
 * GATE LEVELS
@@ -29,13 +29,14 @@ xck ckin ck vdig vss driver
 * in stim must hold the pair's gates to the channel's own rails.
 rsp vdig sp 10k
 rsn sn 0 10k
+ren en 0 10k
 csp sp 0 1p
 csn sn 0 1p
 
 * CHANNEL
 xelectrode bath in electrode
 rref mid vref 10k
-xdut in out vref ck sp sn vdd vss fastpole
+xdut in out vref ck sp sn en vdd vss fastpole
 cload out vss 1p
 .ic v(out)={vref} v(xdut.x)={vref} v(in)={vref}
 

@@ -12,25 +12,26 @@ Eskar-Fastpole supply rejection at 1 MHz, 50 kHz clock
 * SUPPLIES WITH RIPPLE
 vdd vdd 0 sin({vdd} {ripple_vdd} {f_ripple})
 vss vss 0 sin(0 {ripple_vss} {f_ripple})
-vdig vdig 0 {vdd}
+vdig vdig 0 {vdig}
 vmid mid 0 {vref}
 
 * TONE AT THE BATH
 vtone bath mid sin(0 {tone} {f_ripple})
 
 * CLOCK
-vck ckin 0 pulse(0 {vdd} {t_clock/2} 1n 1n {t_clock/2-1n} {t_clock})
+vck ckin 0 pulse(0 {vdig} {t_clock/2} 1n 1n {t_clock/2-1n} {t_clock})
 xck ckin ck vdig vss driver
 
 * GATE LEVELS
 * sp comes from vdig and sn from the bench ground, so neither follows the ripple.
 rsp vdig sp 10k
 rsn sn 0 10k
+ren en 0 10k
 
 * CHANNEL
 xelectrode bath in electrode
 rref mid vref 10k
-xdut in out vref ck sp sn vdd vss fastpole
+xdut in out vref ck sp sn en vdd vss fastpole
 cload out vss 1p
 .ic v(out)={vref} v(xdut.x)={vref} v(in)={vref}
 

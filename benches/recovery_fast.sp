@@ -15,16 +15,16 @@ Eskar-Fastpole recovery after a 5 us pulse to VDD, fast clock held
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
-vdig vdig 0 {vdd}
+vdig vdig 0 {vdig}
 vmid mid 0 {vref}
 vbath bath mid 0
 
 * SEQUENCER
-vclk clk 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
-vrst rst_in 0 pwl(0 0 1u 0 1.001u {vdd})
-vstim stim_in 0 pwl(0 0 {t_stim} 0 {t_stim+1n} {vdd})
+vclk clk 0 pulse(0 {vdig} 100n 1n 1n 99n 200n)
+vrst rst_in 0 pwl(0 0 1u 0 1.001u {vdig})
+vstim stim_in 0 pwl(0 0 {t_stim} 0 {t_stim+1n} {vdig})
 vpolarity polarity 0 0
-vhold hold_in 0 {vdd}
+vhold hold_in 0 {vdig}
 xrst rst_in rst_n vdig vss driver
 xstim stim_in stim vdig vss driver
 xhold hold_in fast_hold vdig vss driver
@@ -33,7 +33,8 @@ xseq clk rst_n stim polarity fast_hold ck sp sn fast busy vdig vss seqdrive lead
 * CHANNEL
 xelectrode bath in electrode
 rref mid vref 10k
-xdut in out vref ck sp sn vdd vss fastpole
+ren vdig en 10k
+xdut in out vref ck sp sn en vdd vss fastpole
 cload out vss 1p
 .ic v(out)={vref} v(xdut.x)={vref} v(in)={vref}
 

@@ -103,7 +103,7 @@ def read_corner(header):
         elif words and words[0].lower() == ".param":
             for name, text in post.ASSIGNMENT.findall(line[len(".param"):]):
                 values[name.lower()] = post.spice_value(text)
-    for name in ("vdd", "vref", "temp"):
+    for name in ("vdd", "vdig", "vref", "temp"):
         if name not in values:
             raise measure.MeasureError(f"{header.name}: no {name}")
     return values

@@ -37,6 +37,7 @@ ELECTRON = 1.602176634e-19
 @dataclasses.dataclass(frozen=True)
 class Parameters:
     vdd: float                          # V
+    vdig: float                         # V, digital supply of the clock and gate drivers
     vref: float                         # V
     temp: float                         # C
     c1: float                           # F, in to x
@@ -109,7 +110,7 @@ def from_blocks(figures, tables, corner):
                                            post.column(tables["channel"], "inoise_spectrum"), *BAND,
                                            figures["c1_pf"] * 1e-12)
     return Parameters(
-        vdd=corner["vdd"], vref=corner["vref"], temp=corner["temp"],
+        vdd=corner["vdd"], vdig=corner["vdig"], vref=corner["vref"], temp=corner["temp"],
         c1=figures["c1_pf"] * 1e-12, c2=figures["c2_pf"] * 1e-12,
         c_in=(figures["in_total_pf"] - figures["c1_pf"]) * 1e-12, c_x=figures["cin_pf"] * 1e-12,
         cs_slow=figures["cs_slow_ff"] * 1e-15, cs_fast=figures["cs_fast_ff"] * 1e-15,
@@ -422,8 +423,8 @@ def model_pole_ratio(p, timing, substeps=8):
     return fit_ratio(ends - 1 / SLOW_CLOCK, ends, means, timing)
 
 
-def transistor_pole_ratio(table, vdd, timing):
-    edges = post.clock_edges(table, vdd)
+def transistor_pole_ratio(table, vdig, timing):
+    edges = post.clock_edges(table, vdig)
     starts, ends, means = measure.period_means(table["time"], post.column(table, "v(out)"), edges)
     return fit_ratio(starts, ends, means, timing)
 
@@ -447,7 +448,7 @@ def report(p, figures, tables, trace=None):
     block_gain = complex(figures["gain_1k_re"], figures["gain_1k_im"])
     model_gain = gain_at(p, 1e3, blocks.deck_parameters("channel")["r_readout"])
     ratio_model = model_pole_ratio(p, timing)
-    ratio_transistor = transistor_pole_ratio(tables["pole"], p.vdd, timing)
+    ratio_transistor = transistor_pole_ratio(tables["pole"], p.vdig, timing)
 
     figures_printed = [
         # Parameters taken

@@ -149,8 +149,8 @@ def env_float(name):
     return float(value)
 
 
-def clock_edges(table, vdd):
-    edges = measure.crossings(table["time"], column(table, "v(ck)"), vdd / 2)
+def clock_edges(table, vdig):
+    edges = measure.crossings(table["time"], column(table, "v(ck)"), vdig / 2)
     if edges.size < 3:
         raise measure.MeasureError("fewer than three clock edges")
     return edges
@@ -214,7 +214,7 @@ def pole(folder):
     params = deck_parameters(folder)
     table = read_table(folder / "pole.txt")
     starts, ends, means = measure.period_means(table["time"], column(table, "v(out)"),
-                                               clock_edges(table, env_float("SIGNOFF_VDD")))
+                                               clock_edges(table, env_float("SIGNOFF_VDIG")))
     first = parameter(params, "t_step") + parameter(params, "t_skip")
     chosen = (starts >= first) & (ends <= first + parameter(params, "t_span"))
     if chosen.sum() < 5:
@@ -227,10 +227,10 @@ def pole(folder):
     emit("ratio", measure.pole_ratio(tau, clock))
 
 
-def pulse_edges(table, vdd, signal="v(sp)"):
+def pulse_edges(table, vdig, signal="v(sp)"):
     t, level = table["time"], column(table, signal)
-    falls = measure.crossings(t, level, vdd / 2, rising=False)
-    rises = measure.crossings(t, level, vdd / 2, rising=True)
+    falls = measure.crossings(t, level, vdig / 2, rising=False)
+    rises = measure.crossings(t, level, vdig / 2, rising=True)
     if falls.size != 1:
         raise measure.MeasureError(f"expected one stimulation pulse, found {falls.size}")
     rises = rises[rises > falls[0]]
@@ -241,11 +241,11 @@ def pulse_edges(table, vdd, signal="v(sp)"):
 
 def recovery_fast(folder):
     params = deck_parameters(folder)
-    vdd = env_float("SIGNOFF_VDD")
+    vdig = env_float("SIGNOFF_VDIG")
     table = read_table(folder / "recovery.txt")
     t, vout = table["time"], column(table, "v(out)")
-    start, end = pulse_edges(table, vdd)
-    edges = clock_edges(table, vdd)
+    start, end = pulse_edges(table, vdig)
+    edges = clock_edges(table, vdig)
     before = edges[edges <= start]
     before = before[before >= start - parameter(params, "t_baseline")]
     if before.size < 2:
@@ -260,7 +260,7 @@ def recovery_fast(folder):
     emit("error_mv", abs(error) * 1e3)
 
 
-def protocol_figures(folder, vdd):
+def protocol_figures(folder, vdig):
     """Pulse and window times, baselines and period means of the protocol run."""
     params = deck_parameters(folder)
     periods = int(parameter(params, "baseline_periods"))
@@ -268,14 +268,14 @@ def protocol_figures(folder, vdd):
     horizon = parameter(params, "horizon")
     table = read_table(folder / "protocol.txt")
     t, vout, fast = table["time"], column(table, "v(out)"), column(table, "v(fast)")
-    start, end = pulse_edges(table, vdd)
-    opens = measure.crossings(t, fast, vdd / 2, rising=True)
+    start, end = pulse_edges(table, vdig)
+    opens = measure.crossings(t, fast, vdig / 2, rising=True)
     opens = opens[opens < start]
-    closes = measure.crossings(t, fast, vdd / 2, rising=False)
+    closes = measure.crossings(t, fast, vdig / 2, rising=False)
     closes = closes[closes > end]
     if opens.size == 0 or closes.size == 0:
         raise measure.MeasureError("no window opening before the pulse and closing after it")
-    edges = clock_edges(table, vdd)
+    edges = clock_edges(table, vdig)
     _, ends, means = measure.period_means(t, vout, edges)
 
     # Readout periods are the whole 50 kHz periods; the last ones before the window
@@ -292,8 +292,8 @@ def protocol_figures(folder, vdd):
 
 
 def protocol(folder):
-    vdd, vref = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VREF")
-    run = protocol_figures(folder, vdd)
+    vdig, vref = env_float("SIGNOFF_VDIG"), env_float("SIGNOFF_VREF")
+    run = protocol_figures(folder, vdig)
     params, ends, means, end = run["params"], run["ends"], run["means"], run["end"]
     horizon = parameter(params, "horizon")
     recovery = measure.recovery_time(ends, means, run["baseline"], end, horizon,
@@ -303,7 +303,7 @@ def protocol(folder):
         raise measure.MeasureError("no readout period after the window closes")
     # The fast clock's level just before the pulse, against the readout baseline, is the
     # step that a DC current into x makes when the clock changes.
-    edges = clock_edges(run["table"], vdd)
+    edges = clock_edges(run["table"], vdig)
     # The period that ends at the pulse edge is left out, since both come from one master edge.
     lead = edges[(edges >= run["start"] - parameter(params, "t_lead_mean")) & (edges <= run["start"])][:-1]
     if lead.size < 2:
@@ -368,10 +368,10 @@ def psrr_hf(folder):
 
 def offset(folder):
     params = deck_parameters(folder)
-    vdd, vref = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VREF")
+    vdig, vref = env_float("SIGNOFF_VDIG"), env_float("SIGNOFF_VREF")
     table = read_table(folder / "offset.txt")
     t, vout = table["time"], column(table, "v(out)")
-    edges = clock_edges(table, vdd)
+    edges = clock_edges(table, vdig)
     switch, stop = parameter(params, "t_fast"), parameter(params, "t_stop")
 
     # Readout comes first, from the operating point with the readout resistor across C2. The

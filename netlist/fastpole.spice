@@ -1,5 +1,5 @@
 * Eskar-Fastpole recording channel
-.subckt fastpole in out vref ck sp sn vdd vss
+.subckt fastpole in out vref ck sp sn en vdd vss
 
 * BIAS AND AMPLIFIER
 xbias vdd vss pbias bias
@@ -10,6 +10,6 @@ xclk ck ph1 ph1b ph2 ph2b vdd vss clkgen
 xnet in x out ph1 ph1b ph2 ph2b vdd vss scnet
 
 * STIMULATION PAIR
-xstim in sp sn vdd vss stim
+xstim in sp sn en vdd vss stim
 
 .ends fastpole

@@ -11,7 +11,7 @@ from fastpole import blocks, measure, model
 CASES = Path(__file__).parent / "cases"
 
 IDEAL = model.Parameters(
-    vdd=1.2, vref=0.6, temp=27, c1=20e-12, c2=2e-12, c_in=0.0, c_x=0.0, cs_slow=25e-15,
+    vdd=1.2, vdig=1.2, vref=0.6, temp=27, c1=20e-12, c2=2e-12, c_in=0.0, c_x=0.0, cs_slow=25e-15,
     cs_fast=25e-15, inject=0.0, a0=1e9, gbw=1e12, clip_low=-10.0,
     clip_high=10.0, ix=0.0, ron=1e3, leak=0.0, white=0.0, flicker=0.0, x_noise=0.0)
 
@@ -312,8 +312,9 @@ def test_block_log_with_an_error_fails(tmp_path):
 
 def test_corner_is_read_from_the_header(tmp_path):
     header = tmp_path / "header.spice"
-    header.write_text("* fast_hot\n.option seed=1\n.temp 70\n.param vdd=1.32\n.param vref=0.66\n")
-    assert blocks.read_corner(header) == {"temp": 70.0, "vdd": 1.32, "vref": 0.66}
+    header.write_text("* fast_hot\n.option seed=1\n.temp 70\n.param vdd=1.32\n.param vref=0.66\n"
+                      ".param vdig=1.32\n")
+    assert blocks.read_corner(header) == {"temp": 70.0, "vdd": 1.32, "vref": 0.66, "vdig": 1.32}
     header.write_text("* fast_hot\n.temp 70\n.param vdd=1.32\n")
     with pytest.raises(measure.MeasureError):
         blocks.read_corner(header)
@@ -333,7 +334,7 @@ def test_override_of_a_parameter():
 
 def write_block_runs(folder, tau=1.56e-3):
     folder.mkdir(exist_ok=True)
-    (folder / "header.spice").write_text(".temp 27\n.param vdd=1.2\n.param vref=0.6\n")
+    (folder / "header.spice").write_text(".temp 27\n.param vdd=1.2\n.param vref=0.6\n.param vdig=1.2\n")
     values = {"a0_db": 93.8, "gbw_mhz": 6.96, "cin_pf": 0.38, "leak_na": 0.05, "ron_kohm": 0.62,
               "c1_pf": 20.07, "c2_pf": 2.006, "in_total_pf": 20.25, "cs_slow_ff": 25.67,
               "cs_fast_ff": 25.64, "inject_slow_fc": 0.0, "inject_fast_fc": 0.0, "ix_pa": 1.14,

@@ -36,6 +36,7 @@ def square(t, period, start=0.0, high=1.2):
 @pytest.fixture
 def corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDIG", "1.2")
     monkeypatch.setenv("SIGNOFF_VREF", "0.6")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
 

@@ -7,8 +7,9 @@ E {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=in}
 C {ipin.sym} -300 -260 0 0 {name=p2 lab=sp}
 C {ipin.sym} -300 -220 0 0 {name=p3 lab=sn}
-C {iopin.sym} -300 -180 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -300 -140 0 0 {name=p5 lab=vss}
+C {ipin.sym} -300 -180 0 0 {name=p4 lab=en}
+C {iopin.sym} -300 -140 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -300 -100 0 0 {name=p6 lab=vss}
 T {STIMULATION PAIR} -100 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=M1 l=0.13u w=3.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l6 lab=in}

@@ -8,7 +8,7 @@ Eskar-Fastpole model block run: channel held in phase 1
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
-vdig vdig 0 {vdd}
+vdig vdig 0 {vdig}
 vmid mid 0 {vref}
 
 * SOURCE AT THE BATH
@@ -20,6 +20,7 @@ rck vdig ck 10k
 * GATE LEVELS
 rsp vdig sp 10k
 rsn sn 0 10k
+ren en 0 10k
 
 * ELECTRODE
 * Noiseless here, since the model adds its thermal noise from R1, R2 and Cc.
@@ -29,7 +30,7 @@ r1 e in 100k noisy=0
 
 * CHANNEL
 rref mid vref 10k
-xdut in out vref ck sp sn vdd vss fastpole
+xdut in out vref ck sp sn en vdd vss fastpole
 cload out vss 1p
 
 * DC PATH ACROSS C2

@@ -7,10 +7,10 @@ Eskar-Fastpole model block run: scnet charge per cycle and capacitors
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
-vdig vdig 0 {vdd}
+vdig vdig 0 {vdig}
 
 * CLOCK
-vck ckin 0 pulse(0 {vdd} 0 1n 1n {0.5/fck-1n} {1/fck})
+vck ckin 0 pulse(0 {vdig} 0 1n 1n {0.5/fck-1n} {1/fck})
 xbuf ck ckin vdig vss sg13g2_buf_2
 
 * NETWORKS UNDER TEST

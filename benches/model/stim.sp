@@ -15,7 +15,8 @@ rsn snin sn 10k
 
 * PAIR
 * The source at in takes the current that the pair pushes into the electrode node.
-xstim in sp sn vdd vss stim
+ven en 0 {vdd}
+xstim in sp sn en vdd vss stim
 vin in 0 {vref}
 
 .control
