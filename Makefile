@@ -40,14 +40,21 @@ check: deps all
 	exit $$status
 
 # MAIN JOB
-# The 200 us protocol at tt on transistors, with the sequencer in d_cosim
-PROTOCOL_RUN := $(BUILD)/signoff/fastpole.sim.protocol/spec/protocol/tt
+# The 200 us protocol on transistors with the sequencer in d_cosim, at tt unless CORNER is given.
+# POLARITY=1 stimulates to ground on sn instead of to VDD on sp.
+CORNER ?= tt
+POLARITY ?= 0
+PROTOCOL_AT := $(if $(filter 1,$(POLARITY)),--at polarity=1)
+PROTOCOL_OUT := $(BUILD)/protocol/$(CORNER)$(if $(PROTOCOL_AT),_polarity_1)
+PROTOCOL_RUN := $(PROTOCOL_OUT)/spec/protocol/$(CORNER)$(if $(PROTOCOL_AT),_polarity_1)
+PROTOCOL_PLOT := $(BUILD)/protocol_$(CORNER)$(if $(PROTOCOL_AT),_polarity_1).png
 
 # A missed row still gets its plot; the target then fails with the simulation's status.
 protocol: deps all
-	@status=0; signoff sim signoff/fastpole.toml protocol --corner tt || status=$$?; \
-	python3 -m fastpole.plot $(PROTOCOL_RUN) $(BUILD)/protocol_tt.png 1.2 || exit 1; \
-	echo "plot: $(BUILD)/protocol_tt.png"; exit $$status
+	@status=0; signoff sim signoff/fastpole.toml protocol --corner $(CORNER) $(PROTOCOL_AT) \
+	  --out $(PROTOCOL_OUT) || status=$$?; \
+	python3 -m fastpole.plot $(PROTOCOL_RUN) $(PROTOCOL_PLOT) || exit 1; \
+	echo "plot: $(PROTOCOL_PLOT)"; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -13,6 +13,8 @@ Eskar-Fastpole 200 us stimulation protocol with its fast-mode window
 .param t_stim=80u t_precise=1.01m t_stop=3.41m t_max=90n
 .param t_readout=20u baseline_periods=2 horizon=3m tolerance=10m t_lead_mean=10u
 .param r_readout=800Meg
+* 0 stimulates to VDD on sp, 1 to ground on sn
+.param polarity=0
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -33,7 +35,7 @@ bclk clk 0 v = time < {100n + 200n*floor(t_precise/200n) - 49.5n} ? v(clk_pulse)
 * SEQUENCER
 vrst rst_in 0 pwl(0 0 1u 0 1.001u {vdig})
 vstim stim_in 0 pwl(0 0 {t_stim} 0 {t_stim+1n} {vdig})
-vpolarity polarity 0 0
+vpolarity polarity 0 {polarity*vdig}
 vhold hold_in 0 0
 xrst rst_in rst_n vdig vss driver
 xstim stim_in stim vdig vss driver
@@ -55,11 +57,11 @@ bsettle xdut.x out i = (v(xdut.x) - v(out)) / {r_readout} * (time > 0 ? 0 : 1)
 .tran 10n {t_stop} 0 {t_max}
 
 .control
-save out ck sp fast
+save out ck sp sn fast
 run
 rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata protocol.txt v(out) v(ck) v(sp) v(fast)
+wrdata protocol.txt v(out) v(ck) v(sp) v(sn) v(fast)
 .endc
 .end

@@ -41,10 +41,10 @@ cload out vss 1p
 .tran 10n {t_stop}
 
 .control
-save out ck sp
+save out ck sp sn
 run
 set wr_singlescale
 set wr_vecnames
-wrdata recovery.txt v(out) v(ck) v(sp)
+wrdata recovery.txt v(out) v(ck) v(sp) v(sn)
 .endc
 .end

@@ -9,8 +9,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 from fastpole import measure, post  # noqa: E402
 
 
-def protocol_plot(folder, picture, vdd):
-    run = post.protocol_figures(folder, vdd)
+def protocol_plot(folder, picture):
+    vdig = post.parameter(post.deck_parameters(folder), "vdig")
+    run = post.protocol_figures(folder, vdig)
     t, vout = run["table"]["time"], run["table"]["v(out)"]
     start, end, baseline = run["start"], run["end"], run["baseline"]
     horizon = post.parameter(run["params"], "horizon")
@@ -37,11 +38,11 @@ def protocol_plot(folder, picture, vdd):
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: python3 -m fastpole.plot RUN_FOLDER PICTURE VDD", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: python3 -m fastpole.plot RUN_FOLDER PICTURE", file=sys.stderr)
         return 2
     try:
-        protocol_plot(Path(argv[1]), Path(argv[2]), float(argv[3]))
+        protocol_plot(Path(argv[1]), Path(argv[2]))
     except measure.MeasureError as error:
         print(f"plot: {error}", file=sys.stderr)
         return 1

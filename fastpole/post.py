@@ -227,16 +227,24 @@ def pole(folder):
     emit("ratio", measure.pole_ratio(tau, clock))
 
 
-def pulse_edges(table, vdig, signal="v(sp)"):
-    t, level = table["time"], column(table, signal)
-    falls = measure.crossings(t, level, vdig / 2, rising=False)
-    rises = measure.crossings(t, level, vdig / 2, rising=True)
-    if falls.size != 1:
-        raise measure.MeasureError(f"expected one stimulation pulse, found {falls.size}")
-    rises = rises[rises > falls[0]]
-    if rises.size == 0:
+def pulse_edges(table, vdig):
+    """Start and end of the one stimulation pulse, on sp (to VDD, sp low) or on sn (to ground,
+    sn high), and the device that gave it: 0 for sp, 1 for sn."""
+    t = table["time"]
+    pulses = []
+    for device, (signal, active_high) in enumerate((("v(sp)", False), ("v(sn)", True))):
+        level = column(table, signal)
+        starts = measure.crossings(t, level, vdig / 2, rising=active_high)
+        ends = measure.crossings(t, level, vdig / 2, rising=not active_high)
+        for begin in starts:
+            later = ends[ends > begin]
+            pulses.append((float(begin), float(later[0]) if later.size else math.nan, device))
+    if len(pulses) != 1:
+        raise measure.MeasureError(f"expected one stimulation pulse on sp or sn, found {len(pulses)}")
+    start, end, device = pulses[0]
+    if not math.isfinite(end):
         raise measure.MeasureError("the stimulation pulse does not end")
-    return float(falls[0]), float(rises[0])
+    return start, end, device
 
 
 def recovery_fast(folder):
@@ -244,7 +252,7 @@ def recovery_fast(folder):
     vdig = env_float("SIGNOFF_VDIG")
     table = read_table(folder / "recovery.txt")
     t, vout = table["time"], column(table, "v(out)")
-    start, end = pulse_edges(table, vdig)
+    start, end, _ = pulse_edges(table, vdig)
     edges = clock_edges(table, vdig)
     before = edges[edges <= start]
     before = before[before >= start - parameter(params, "t_baseline")]
@@ -268,7 +276,7 @@ def protocol_figures(folder, vdig):
     horizon = parameter(params, "horizon")
     table = read_table(folder / "protocol.txt")
     t, vout, fast = table["time"], column(table, "v(out)"), column(table, "v(fast)")
-    start, end = pulse_edges(table, vdig)
+    start, end, device = pulse_edges(table, vdig)
     opens = measure.crossings(t, fast, vdig / 2, rising=True)
     opens = opens[opens < start]
     closes = measure.crossings(t, fast, vdig / 2, rising=False)
@@ -286,7 +294,8 @@ def protocol_figures(folder, vdig):
             raise measure.MeasureError("no whole readout periods where the baseline is read")
         return measure.mean_between(t, vout, chosen[0], chosen[-1])
 
-    return {"start": start, "end": end, "open": float(opens[-1]), "close": float(closes[0]),
+    return {"start": start, "end": end, "device": device,
+            "open": float(opens[-1]), "close": float(closes[0]),
             "baseline": readout_span(opens[-1]), "after": readout_span(end + horizon),
             "ends": ends, "means": means, "table": table, "params": params}
 
@@ -311,6 +320,7 @@ def protocol(folder):
     lead_level = measure.mean_between(run["table"]["time"], run["table"]["v(out)"], lead[0], lead[-1])
     accepted, rejected = time_points(folder)
     emit("pulse_us", (end - run["start"]) * 1e6)
+    emit("pulse_on_sn", run["device"])
     emit("lead_us", (run["start"] - run["open"]) * 1e6)
     emit("tail_us", (run["close"] - end) * 1e6)
     emit("baseline_mv", (run["baseline"] - vref) * 1e3)

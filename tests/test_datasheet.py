@@ -80,14 +80,14 @@ def protocol_trace(folder, levels):
     def high(t, spans):
         return any(start <= t < stop for start, stop in spans)
 
-    lines = ["time v(out) v(ck) v(sp) v(fast)"]
+    lines = ["time v(out) v(ck) v(sp) v(sn) v(fast)"]
     for t in times:
         index = np.searchsorted(rises, t, side="right") - 1
         out = 0.6 if index < 0 else levels[min(index, len(levels) - 1)]
         ck = 1.2 if high(t, zip(rises, falls)) else 0.0
         sp = 0.0 if high(t, [PULSE]) else 1.2
         fast = 1.2 if high(t, [WINDOW]) else 0.0
-        lines.append(f"{t * 1e-6:.15e} {out:.12e} {ck:.3e} {sp:.3e} {fast:.3e}")
+        lines.append(f"{t * 1e-6:.15e} {out:.12e} {ck:.3e} {sp:.3e} 0 {fast:.3e}")
     (folder / "protocol.txt").write_text("\n".join(lines) + "\n")
 
 

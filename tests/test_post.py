@@ -145,18 +145,21 @@ def test_pole_ratio_from_decay(tmp_path, capsys, corner):
 
 # RECOVERY
 
-PROTOCOL_DECK = """.param t_stim=0.7m t_stop=4.05m
+PROTOCOL_DECK = """.param vdig=1.2
+.param t_stim=0.7m t_stop=4.05m
 .param t_readout=20u baseline_periods=2 horizon=3m tolerance=10m t_lead_mean=10u"""
 RUSAGE = "Accepted timepoints = 212345\nRejected timepoints = 6789\n"
 
 
-def protocol_trace(tmp_path, residue, late_bump=0.0, step=0.0):
-    """Readout, a window from 0.7 ms, pulse 0.8 to 1.0 ms, window close at 1.6 ms. The fast
-    clock's level is step above the readout one."""
+def protocol_trace(tmp_path, residue, late_bump=0.0, step=0.0, cathodic=False):
+    """Readout, a window from 0.7 ms, pulse 0.8 to 1.0 ms on sp (or on sn when cathodic),
+    window close at 1.6 ms. The fast clock's level is step above the readout one."""
     t = np.arange(0, 4.05e-3, 50e-9)
     fast = (t >= 0.7e-3) & (t < 1.6e-3)
     ck = np.where(fast, square(t, 200e-9), square(t, 20e-6))
-    sp = np.where((t >= 0.8e-3) & (t < 1.0e-3), 0.0, 1.2)
+    pulse = (t >= 0.8e-3) & (t < 1.0e-3)
+    sp = np.where(pulse & (not cathodic), 0.0, 1.2)
+    sn = np.where(pulse & cathodic, 1.2, 0.0)
     after = np.clip(t - 1.0e-3, 0, None)
     out = 0.595 + np.where(t >= 1.0e-3, residue * np.exp(-after / 100e-6), 0.0)
     out += np.where((t > 1.7e-3) & (t < 1.8e-3), late_bump, 0.0)
@@ -164,7 +167,7 @@ def protocol_trace(tmp_path, residue, late_bump=0.0, step=0.0):
     out += np.where(fast, -step * (1 - np.exp(-(t - 0.7e-3) / 16e-6)), 0.0)
     out += np.where(t >= 1.6e-3, -step * np.exp(-(t - 1.6e-3) / 1.6e-3), 0.0)
     write(tmp_path / "protocol.txt", {"time": t, "v(out)": out, "v(ck)": ck, "v(sp)": sp,
-                                      "v(fast)": np.where(fast, 1.2, 0.0)})
+                                      "v(sn)": sn, "v(fast)": np.where(fast, 1.2, 0.0)})
     deck(tmp_path, PROTOCOL_DECK)
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 600\n" + RUSAGE)
 
@@ -180,6 +183,29 @@ def test_protocol_recovery_time(tmp_path, capsys, corner):
     assert got["recovery_us"] == pytest.approx(100 * math.log(10), abs=1.0)
     assert got["accepted_points"] == 212345
     assert got["rejected_points"] == 6789
+
+
+@pytest.mark.parametrize("cathodic", [False, True])
+def test_protocol_finds_the_pulse_on_either_device(tmp_path, capsys, corner, cathodic):
+    protocol_trace(tmp_path, -0.1, cathodic=cathodic)
+    post.protocol(tmp_path)
+    got = figures(capsys.readouterr().out)
+    assert got["pulse_on_sn"] == int(cathodic)
+    assert got["pulse_us"] == pytest.approx(200, abs=0.1)
+    assert got["recovery_us"] == pytest.approx(100 * math.log(10), abs=1.0)
+
+
+def test_protocol_fails_with_a_pulse_on_both_devices(tmp_path, corner):
+    protocol_trace(tmp_path, -0.1)
+    table = post.read_table(tmp_path / "protocol.txt")
+    table["v(sn)"] = np.where((table["time"] >= 2e-3) & (table["time"] < 2.1e-3), 1.2, 0.0)
+    write(tmp_path / "protocol.txt", table)
+    with pytest.raises(measure.MeasureError, match="found 2"):
+        post.protocol(tmp_path)
+    del table["v(sn)"]
+    write(tmp_path / "protocol.txt", table)
+    with pytest.raises(measure.MeasureError, match="v\\(sn\\)"):
+        post.protocol(tmp_path)
 
 
 def test_protocol_counts_the_late_excursion(tmp_path, capsys, corner):
@@ -219,7 +245,7 @@ def test_recovery_fast_error_is_absolute(tmp_path, capsys, corner):
     for sign in (1, -1):
         out = 0.6 + np.where(t >= 50e-6, sign * 0.3 * np.exp(-(t - 50e-6) / 50e-6), 0.0)
         write(tmp_path / "recovery.txt", {"time": t, "v(out)": out, "v(ck)": square(t, period),
-                                          "v(sp)": sp})
+                                          "v(sp)": sp, "v(sn)": np.zeros(t.size)})
         post.recovery_fast(tmp_path)
         got = figures(capsys.readouterr().out)
         assert got["pulse_us"] == pytest.approx(5, abs=0.05)
@@ -326,8 +352,8 @@ def test_protocol_plot_is_written(tmp_path):
     from fastpole import plot
     protocol_trace(tmp_path, -0.1)
     picture = tmp_path / "protocol.png"
-    plot.protocol_plot(tmp_path, picture, 1.2)
+    plot.protocol_plot(tmp_path, picture)
     assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     (tmp_path / "protocol.txt").unlink()
     with pytest.raises(measure.MeasureError):
-        plot.protocol_plot(tmp_path, picture, 1.2)
+        plot.protocol_plot(tmp_path, picture)
