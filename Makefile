@@ -93,6 +93,7 @@ seq_bench:
 		cat $(SEQ_BENCH_DIR)/run.log; \
 		test $$status -eq 0 && test $$(grep -cE '^(failures|checks|reset_unknowns) = [0-9]+$$' $(SEQ_BENCH_DIR)/run.log) -eq 3 \
 		|| { echo "seq_bench: the simulation did not finish or left out a figure"; exit 1; }
+	@sh benches/cpu_seconds.sh make
 
 # SEQUENCER LAYOUT
 # The stock OpenROAD flow in build/seq_flow, then routing DRC, antennas and slack at both corners.

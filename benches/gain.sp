@@ -50,5 +50,6 @@ alterparam tone=0
 reset
 run
 wrdata gain_quiet.txt v(in) v(out)
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

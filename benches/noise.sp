@@ -51,5 +51,6 @@ setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata noise.txt inoise_spectrum
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -52,5 +52,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata offset.txt v(out) v(ck)
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

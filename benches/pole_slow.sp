@@ -42,5 +42,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata pole.txt v(out) v(ck)
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -35,5 +35,6 @@ tran 0.2u 210u
 meas tran supply_a avg vdd#branch from=110u to=210u
 let power_uw = -supply_a * v(vdd)[0] * 1e6
 echo "power_uw = $&power_uw"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

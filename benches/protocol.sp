@@ -63,5 +63,6 @@ rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata protocol.txt v(out) v(ck) v(sp) v(sn) v(fast)
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

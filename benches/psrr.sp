@@ -64,5 +64,6 @@ alterparam ripple_vss=5m
 reset
 run
 wrdata psrr_vss.txt v(in) v(out) v(vss)
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -57,5 +57,6 @@ alterparam ripple_vss=5m
 reset
 run
 wrdata psrr_hf_vss.txt v(in) v(out) v(vss)
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

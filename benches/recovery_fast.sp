@@ -46,5 +46,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata recovery.txt v(out) v(ck) v(sp) v(sn)
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -85,5 +85,6 @@ let cs_eff_slow_ff = -(qxs_end - qxs_start)/(2*0.1)*1e3
 let ratio_slow = cs_eff_slow_ff*1e-3/(2*pi*$c2)
 let iclk_slow_ua = -iclks*1e6
 print cs_eff_slow_ff ratio_slow iclk_slow_ua
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

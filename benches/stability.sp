@@ -84,5 +84,6 @@ echo "crossover_ph2_mhz = $&fc2m"
 echo "phase_margin_deg = $&pm"
 echo "gbw_mhz = $&gbw"
 echo "loop_gain_1k_db = $&lg"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

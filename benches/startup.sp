@@ -41,5 +41,6 @@ echo "settle_us = $&settle"
 echo "pbias_v = $&vpbias"
 echo "bias_draw_ua = $&draw"
 echo "startup_inject_vgs_mv = $&inject_mv"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -2,6 +2,7 @@ import argparse
 import dataclasses
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -488,6 +489,13 @@ def report(p, figures, tables, trace=None):
         post.emit(name, value)
 
 
+def processor_seconds():
+    """Processor time of this process and of the block runs it has waited for."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF),
+                             resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fastpole.model")
     parser.add_argument("--reuse", metavar="FOLDER",
@@ -515,6 +523,8 @@ def main(argv=None):
         for setting in arguments.set:
             parameters = override(parameters, setting)
         report(parameters, figures, tables, None if arguments.reuse else folder / TRACE)
+        if not arguments.reuse:
+            post.emit("cpu_seconds", processor_seconds())
     except measure.MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -10,6 +10,7 @@ from pathlib import Path
 
 CLOSING = "Simulation executed from .control section"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eEinfa]+)\s*$", re.MULTILINE)
+CPU = re.compile(r"^cpu_seconds = ([0-9.]+)\s*$", re.MULTILINE)
 TIMED_OUT = re.compile(r"had not finished after [0-9.]+ minutes[^;]*; see \S*?spec/(\w+)/")
 
 
@@ -84,27 +85,35 @@ def printed_figures(texts):
     return names
 
 
+def processor_seconds(texts):
+    """The last cpu_seconds that a run printed, or nan."""
+    found = [float(value) for text in texts for value in CPU.findall(text)]
+    return found[-1] if found else math.nan
+
+
 def run_outcome(folder, bench, rows, timed_out_benches):
-    """(seconds, status) of one run folder. The log is created when the run takes its core."""
+    """(seconds, processor seconds, status) of one run folder. The log is created when the run
+    takes its core."""
     corner, sampled = folder.name.split("_sample_")[0], "_sample_" in folder.name
     deck = (folder / "run.log").is_file()
     log = folder / ("run.log" if deck else "command.log")
     if not log.is_file():
-        return math.nan, "not started"
+        return math.nan, math.nan, "not started"
     logs = [log] + [extra for extra in (folder / "post.log",) if extra.is_file()]
     texts = [path.read_text(errors="replace") for path in logs]
     start = birth_time(log)
     seconds = max(path.stat().st_mtime for path in logs) - start
+    cpu = processor_seconds(texts[:1])
     missing = needed_figures(rows, bench["name"], corner, sampled) - printed_figures(texts)
     if not missing:
-        return seconds, "ok"
+        return seconds, cpu, "ok" if math.isfinite(cpu) else "ok, but no cpu_seconds"
 
     # A killed run writes nothing more, so its log cannot give its time: the time-out stands in.
     if deck and CLOSING in texts[0]:
-        return seconds, "no value: " + ", ".join(sorted(missing))
+        return seconds, cpu, "no value: " + ", ".join(sorted(missing))
     if bench["name"] in timed_out_benches:
-        return 60.0 * bench.get("minutes", math.nan), "time-out, no value"
-    return seconds, "stopped, no value: " + ", ".join(sorted(missing))
+        return 60.0 * bench.get("minutes", math.nan), cpu, "time-out, no value"
+    return seconds, cpu, "stopped, no value: " + ", ".join(sorted(missing))
 
 
 def timed_out_benches(report):
@@ -123,7 +132,8 @@ def timed_out_benches(report):
 
 
 def runtimes(config, out):
-    """Rows of (bench, run, seconds, status) for every run folder of a sign-off's spec check."""
+    """Rows of (bench, run, seconds, processor seconds, status) for every run folder of a
+    sign-off's spec check."""
     benches, rows = load_config(config)
     out = Path(out)
     folder = out / "spec"
@@ -135,8 +145,7 @@ def runtimes(config, out):
         bench = benches.get(run.parent.name)
         if bench is None:
             raise RuntimeTableError(f"{run}: no bench {run.parent.name} in {config}")
-        seconds, status = run_outcome(run, bench, rows, stopped)
-        table.append((bench["name"], run.name, seconds, status))
+        table.append((bench["name"], run.name, *run_outcome(run, bench, rows, stopped)))
     if not table:
         raise RuntimeTableError(f"no run folders under {folder}")
     return table
@@ -151,10 +160,28 @@ def main(argv):
     except (RuntimeTableError, OSError) as error:
         print(f"runtimes: {error}", file=sys.stderr)
         return 1
-    print(f"{'bench':16} {'run':24} {'seconds':>8}  status")
+    print(f"{'bench':16} {'run':24} {'seconds':>8} {'cpu':>8}  status")
     slowest_first = sorted(table, key=lambda row: -row[2] if math.isfinite(row[2]) else math.inf)
-    for bench, run, seconds, status in slowest_first:
-        print(f"{bench:16} {run:24} {seconds:8.0f}  {status}")
+    for bench, run, seconds, cpu, status in slowest_first:
+        print(f"{bench:16} {run:24} {seconds:8.0f} {cpu:8.0f}  {status}")
+
+    print(f"\n{'bench':16} {'runs':>5} {'cpu':>8}")
+    totals = {}
+    for bench, _, _, cpu, _ in table:
+        runs, known = totals.get(bench, (0, 0.0))
+        totals[bench] = (runs + 1, known + (cpu if math.isfinite(cpu) else 0.0))
+    for bench, (runs, cpu) in sorted(totals.items(), key=lambda item: -item[1][1]):
+        print(f"{bench:16} {runs:5d} {cpu:8.0f}")
+    unknown = sum(1 for row in table if not math.isfinite(row[3]))
+    total = sum(cpu for _, cpu in totals.values())
+    print(f"{'total':16} {len(table):5d} {total:8.0f}  ({total / 60:.1f} cpu minutes"
+          + (f"; {unknown} runs printed no cpu_seconds and are not counted)" if unknown else ")"))
+    finished_silent = [f"{bench} {run}" for bench, run, _, cpu, status in table
+                       if status.startswith("ok") and not math.isfinite(cpu)]
+    if finished_silent:
+        print(f"runtimes: runs that finished without printing cpu_seconds: {', '.join(finished_silent)}",
+              file=sys.stderr)
+        return 1
     return 0
 
 

@@ -54,3 +54,6 @@ done
 echo "drc_violations = $drc_logged"
 echo "antenna_violations = $antenna_nets"
 grep -hE '^(setup|hold)_slack_(slow|fast)_ns = ' "$work/sta_slow.log" "$work/sta_fast.log"
+
+# PROCESSOR TIME
+sh "$root/benches/cpu_seconds.sh" seq_flow.sh

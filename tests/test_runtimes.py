@@ -51,7 +51,7 @@ figure = "model.recovery_us"
 max = 450
 """
 
-CLOSED = "\nNote: Simulation executed from .control section\n"
+CLOSED = "\ncpu_seconds = 12.5\nNote: Simulation executed from .control section\n"
 
 
 @pytest.fixture
@@ -76,7 +76,7 @@ def make_run(out, bench, run, text, seconds, log="run.log"):
 
 
 def table(config, out):
-    return {(bench, run): (seconds, status) for bench, run, seconds, status in runtimes.runtimes(config, out)}
+    return {(bench, run): (seconds, status) for bench, run, seconds, _, status in runtimes.runtimes(config, out)}
 
 
 # TIMES AND VALUES
@@ -144,7 +144,7 @@ def test_slowest_run_prints_first_in_either_order(project, capsys):
     make_run(out, "gain", "slow_cold", "gain_1k = -9.94" + CLOSED, 90)
     make_run(out, "power", "tt", "power_uw = 18" + CLOSED, 30)
     assert runtimes.main(["runtimes", str(config), str(out)]) == 0
-    lines = capsys.readouterr().out.splitlines()[1:]
+    lines = capsys.readouterr().out.split("\n\n")[0].splitlines()[1:]
     assert [line.split()[1] for line in lines] == ["slow_cold", "tt", "tt"]
     assert lines[1].split()[0] == "power"
 
@@ -154,8 +154,42 @@ def test_slowest_run_prints_first_other_order(project, capsys):
     make_run(out, "gain", "tt", "gain_1k = -9.94" + CLOSED, 90)
     make_run(out, "gain", "slow_cold", "gain_1k = -9.94" + CLOSED, 9)
     assert runtimes.main(["runtimes", str(config), str(out)]) == 0
-    lines = capsys.readouterr().out.splitlines()[1:]
+    lines = capsys.readouterr().out.split("\n\n")[0].splitlines()[1:]
     assert [line.split()[1] for line in lines] == ["tt", "slow_cold"]
+
+
+def test_processor_time_is_read_and_added_up(project, capsys):
+    config, out = project
+    make_run(out, "gain", "tt", "gain_1k = -9.94\ncpu_seconds = 30.0" + CLOSED.replace("12.5", "40.0"), 45)
+    make_run(out, "power", "tt", "power_uw = 18\ncpu_seconds = 100.0" + CLOSED.replace("cpu_seconds = 12.5\n", ""),
+             20)
+    rows = {(bench, run): cpu for bench, run, _, cpu, _ in runtimes.runtimes(config, out)}
+    assert rows[("gain", "tt")] == pytest.approx(40.0)
+    assert rows[("power", "tt")] == pytest.approx(100.0)
+    assert runtimes.main(["runtimes", str(config), str(out)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    benches = [line.split()[0] for line in lines
+               if line.split()[:1] in (["gain"], ["power"]) and len(line.split()) == 3]
+    assert benches == ["power", "gain"]
+    total = [line for line in lines if line.startswith("total")]
+    assert total and total[0].split()[1:3] == ["2", "140"]
+
+
+def test_finished_run_without_processor_time_fails(project, capsys):
+    config, out = project
+    make_run(out, "gain", "tt", "gain_1k = -9.94" + CLOSED.replace("cpu_seconds = 12.5\n", ""), 5)
+    seconds, status = table(config, out)[("gain", "tt")]
+    assert status == "ok, but no cpu_seconds"
+    assert runtimes.main(["runtimes", str(config), str(out)]) == 1
+
+
+def test_stopped_run_is_listed_as_uncounted(project, capsys):
+    config, out = project
+    make_run(out, "gain", "tt", "gain_1k = -9.94" + CLOSED, 5)
+    make_run(out, "gain", "slow_cold", "Circuit: gain\n", 4)
+    assert runtimes.main(["runtimes", str(config), str(out)]) == 0
+    total = [line for line in capsys.readouterr().out.splitlines() if line.startswith("total")][0]
+    assert "1 runs printed no cpu_seconds" in total
 
 
 # BROKEN INPUT
