@@ -6,7 +6,7 @@ Eskar-Fastpole mid-band gain, 50 kHz clock
 * TIMING
 * Both tones are read over cycles periods of f_low from t_measure, as the difference from the
 * quiet second run, which starts and drifts the same way.
-.param f_low=1k f_high=10k t_measure=2m cycles=2 t_clock=20u t_stop=4.01m
+.param f_low=1k f_high=10k t_measure=1m cycles=1 t_clock=20u t_stop=2.01m
 .param tone=1m
 
 * SUPPLIES

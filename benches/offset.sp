@@ -5,9 +5,9 @@ Eskar-Fastpole output offset at both clocks
 
 * TIMING
 * Readout runs from the settled operating point until t_fast, then the 5 MHz clock settles
-* with its 16 us time constant. vos_slow is read from the readout periods after t_skip and
-* vos_fast over the last t_average of the run.
-.param t_skip=40u t_fast=220u t_stop=320u t_average=20u tau=1.6m r_readout=800Meg
+* with its 16 us time constant. Each level is the final value of a fit to the period means,
+* with the time constant held, from t_skip after the start and t_fast_skip after the change.
+.param t_skip=40u t_fast=220u t_stop=280u t_fast_skip=10u tau=1.6m tau_fast=16u r_readout=800Meg
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -44,6 +44,7 @@ bsettle xdut.x out i = (v(xdut.x) - v(out)) / {r_readout} * (time > 0 ? 0 : 1)
 
 * A 0.5 us step limit stopped 7 of 10 psrr mismatch samples with 'timestep too small' at
 * clock edges; 0.2 us runs through them.
+.options trtol=30
 .tran 0.2u {t_stop}
 
 .control

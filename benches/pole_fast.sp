@@ -34,6 +34,8 @@ xdut in out vref ck sp sn en vdd vss fastpole
 cload out vss 1p
 .ic v(out)={vref} v(xdut.x)={vref} v(in)={vref}
 
+* trtol=30 takes 38% of the time points away and moves the ratio by 0.02%.
+.options trtol=30
 .tran 5n {t_stop}
 
 .control

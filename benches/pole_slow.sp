@@ -4,8 +4,9 @@ Eskar-Fastpole pole ratio at the 50 kHz clock
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * TIMING
-* The output's period means are fitted over t_span from t_skip after the step.
-.param t_step=200u t_skip=100u t_span=4.8m tau=1.6m t_clock=20u t_stop=5.2m
+* The output's period means are fitted over t_span from t_skip after the step. The fit starts
+* once the electrode's 102 us settling has gone.
+.param t_step=20u t_skip=500u t_span=1.7m tau=1.6m t_clock=20u t_stop=2.24m r_readout=800Meg
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -32,7 +33,11 @@ xelectrode bath in electrode
 rref mid vref 10k
 xdut in out vref ck sp sn en vdd vss fastpole
 cload out vss 1p
-.ic v(out)={vref} v(xdut.x)={vref} v(in)={vref}
+
+* SETTLED START
+* The operating point is solved with the readout resistor across C2, so readout starts
+* settled. The source carries no current once the transient has begun.
+bsettle xdut.x out i = (v(xdut.x) - v(out)) / {r_readout} * (time > 0 ? 0 : 1)
 
 .tran 0.2u {t_stop}
 

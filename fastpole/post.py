@@ -387,18 +387,28 @@ def offset(folder):
     # Readout comes first, from the operating point with the readout resistor across C2. The
     # small rest of its settling is taken from a fit with the 100 Hz pole's time constant held.
     slow = edges[(edges >= parameter(params, "t_skip")) & (edges <= switch)]
-    starts, ends, means = measure.period_means(t, vout, slow)
+    _, ends, means = measure.period_means(t, vout, slow)
     if means.size < 5:
         raise measure.MeasureError("fewer than five readout periods")
-    decay = np.exp(-(ends - ends[0]) / parameter(params, "tau"))
-    final, _ = np.linalg.lstsq(np.column_stack((np.ones_like(decay), decay)), means, rcond=None)[0]
     emit("vos_slow_last_mv", (means[-1] - vref) * 1e3)
-    emit("vos_slow_mv", (final - vref) * 1e3)
+    emit("vos_slow_mv", (settled_level(ends, means, parameter(params, "tau")) - vref) * 1e3)
 
-    fast = edges[edges >= stop - parameter(params, "t_average")]
+    # The 5 MHz clock then settles with its 10 kHz pole, fitted the same way.
+    fast = edges[edges >= switch + parameter(params, "t_fast_skip")]
     if fast.size < 2 or np.any(np.diff(fast) > 1e-6):
         raise measure.MeasureError("no whole fast clock periods at the end of the run")
-    emit("vos_fast_mv", (measure.mean_between(t, vout, fast[0], fast[-1]) - vref) * 1e3)
+    _, ends, means = measure.period_means(t, vout, fast)
+    if ends[-1] < stop - 1e-6:
+        raise measure.MeasureError("the fast clock periods stop before the end of the run")
+    emit("vos_fast_last_mv", (means[-1] - vref) * 1e3)
+    emit("vos_fast_mv", (settled_level(ends, means, parameter(params, "tau_fast")) - vref) * 1e3)
+
+
+def settled_level(ends, means, tau):
+    """Final level of period means that settle with the time constant tau."""
+    decay = np.exp(-(ends - ends[0]) / tau)
+    final, _ = np.linalg.lstsq(np.column_stack((np.ones_like(decay), decay)), means, rcond=None)[0]
+    return float(final)
 
 
 FIGURES = {

@@ -318,18 +318,42 @@ def test_psrr_hf_removes_the_clock_harmonic(tmp_path, capsys, vdd_gain, vss_gain
 
 # OFFSET
 
-def test_offset_at_both_clocks(tmp_path, capsys, corner):
-    t = np.arange(0, 320e-6, 20e-9)
+OFFSET_DECK = ".param t_skip=40u t_fast=220u t_stop=280u t_fast_skip=10u tau=1.6m tau_fast=16u"
+
+
+def offset_trace(tmp_path, slow_level, fast_level, stop=280e-6):
+    """Readout settling from 0.5 mV above slow_level, then the fast clock from 7 mV above
+    fast_level, each with its own pole."""
+    t = np.arange(0, stop, 20e-9)
     slow = t < 220e-6
     ck = np.where(slow, square(t, 20e-6, start=10e-6), square(t, 200e-9, start=220.1e-6))
-    out = np.where(slow, 0.6 - 9e-3 + 0.5e-3 * np.exp(-t / 1.6e-3),
-                   0.6 + 2e-3 + 7e-3 * np.exp(-(t - 220e-6) / 8e-6))
+    out = np.where(slow, 0.6 + slow_level + 0.5e-3 * np.exp(-t / 1.6e-3),
+                   0.6 + fast_level + 7e-3 * np.exp(-(t - 220e-6) / 16e-6))
     write(tmp_path / "offset.txt", {"time": t, "v(out)": out, "v(ck)": ck})
-    deck(tmp_path, ".param t_skip=40u t_fast=220u t_stop=320u t_average=20u tau=1.6m")
+    deck(tmp_path, OFFSET_DECK)
+
+
+@pytest.mark.parametrize("slow_level, fast_level", [(-9e-3, 2e-3), (2e-3, -9e-3)])
+def test_offset_at_both_clocks(tmp_path, capsys, corner, slow_level, fast_level):
+    offset_trace(tmp_path, slow_level, fast_level)
     post.offset(tmp_path)
     got = figures(capsys.readouterr().out)
-    assert got["vos_slow_mv"] == pytest.approx(-9.0, abs=0.01)
-    assert got["vos_fast_mv"] == pytest.approx(2.0, abs=0.01)
+    assert got["vos_slow_mv"] == pytest.approx(slow_level * 1e3, abs=0.01)
+    assert got["vos_fast_mv"] == pytest.approx(fast_level * 1e3, abs=0.01)
+    # The last period alone still carries 2.4% of the fast clock's settling.
+    assert abs(got["vos_fast_last_mv"] - fast_level * 1e3) > 0.1
+
+
+def test_offset_fails_without_fast_periods_to_the_end(tmp_path, corner):
+    offset_trace(tmp_path, -9e-3, 2e-3, stop=225e-6)
+    with pytest.raises(measure.MeasureError):
+        post.offset(tmp_path)
+    offset_trace(tmp_path, -9e-3, 2e-3)
+    table = post.read_table(tmp_path / "offset.txt")
+    table["v(ck)"] = np.where(table["time"] > 260e-6, 0.0, table["v(ck)"])
+    write(tmp_path / "offset.txt", table)
+    with pytest.raises(measure.MeasureError, match="stop before the end"):
+        post.offset(tmp_path)
 
 
 # NOISE
