@@ -38,12 +38,11 @@ vhold hold_in 0 0
 xrst rst_in rst_n vdig vss driver
 xstim stim_in stim vdig vss driver
 xhold hold_in fast_hold vdig vss driver
-xseq clk rst_n stim polarity fast_hold ck sp sn fast busy vdig vss seqdrive lead=100 pulse=200 tail=600 written=2u
+xseq clk rst_n stim polarity fast_hold ck sp sn en fast busy vdig vss seqdrive lead=100 pulse=200 tail=600 written=2u
 
 * CHANNEL
 xelectrode bath in electrode
 rref mid vref 10k
-ren vdig en 10k
 xdut in out vref ck sp sn en vdd vss fastpole
 cload out vss 1p
 

@@ -1,4 +1,4 @@
-.subckt seqdrive clk rst_n stim polarity fast_hold ck sp sn fast busy vdd vss lead=100 pulse=200 tail=600 written=2u
+.subckt seqdrive clk rst_n stim polarity fast_hold ck sp sn en fast busy vdd vss lead=100 pulse=200 tail=600 written=2u
 
 * LENGTH REGISTERS
 * Each length becomes ten levels, most significant bit first. They read 0 until the time
@@ -50,17 +50,19 @@ abridge_in [clk rst_n stim polarity fast_hold
 * within 0.7 ns at a 10 ns step limit and 2.5 ns at 90 ns. A master clock without breakpoints
 * needs a step limit under its 100 ns half period, and ck then follows it within that limit.
 * sp leaves the Verilog inverted and is inverted back here, so it reads 1 at the operating point.
+* en reads 0 there, which keeps the stimulation pair off until the sequencer has run.
 acore [d_clk d_rst_n d_stim d_polarity d_fast_hold
 + d_lead9 d_lead8 d_lead7 d_lead6 d_lead5 d_lead4 d_lead3 d_lead2 d_lead1 d_lead0 d_pulse9 d_pulse8 d_pulse7 d_pulse6 d_pulse5 d_pulse4 d_pulse3 d_pulse2 d_pulse1 d_pulse0 d_tail9 d_tail8 d_tail7 d_tail6 d_tail5 d_tail4 d_tail3 d_tail2 d_tail1 d_tail0]
-+ [d_ck ~d_sp d_sn d_fast d_busy] seq_core
++ [d_ck ~d_sp d_sn d_fast d_busy d_en] seq_core
 .model seq_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer.vvp"] delay=100p
 
 * OUTPUT BRIDGES
-abridge_out [d_ck d_sp d_sn d_fast d_busy] [ck_in sp_in sn_in fast busy] seq_dac
+abridge_out [d_ck d_sp d_sn d_en d_fast d_busy] [ck_in sp_in sn_in en_in fast busy] seq_dac
 .model seq_dac dac_bridge out_low=0 out_high={vdig} out_undef={vdig/2} t_rise=100p t_fall=100p
 
 * OUTPUT BUFFERS
 xbuffer_ck ck ck_in vdd vss sg13g2_buf_2
 xbuffer_sp sp sp_in vdd vss sg13g2_buf_2
 xbuffer_sn sn sn_in vdd vss sg13g2_buf_2
+xbuffer_en en en_in vdd vss sg13g2_buf_2
 .ends seqdrive

@@ -14,7 +14,8 @@ module sequencer_cosim (
     output wire       sp_n,
     output wire       sn,
     output wire       fast,
-    output wire       busy
+    output wire       busy,
+    output wire       en
 );
 
   // The Icarus shim of d_cosim packs each port into one 32-bit word, so no port may be wider.

@@ -12,7 +12,8 @@ module sequencer (
     output logic       sp,
     output logic       sn,
     output logic       fast,
-    output logic       busy
+    output logic       busy,
+    output logic       en
 );
 
   typedef enum logic [1:0] {
@@ -130,17 +131,22 @@ module sequencer (
     end
 
   // REGISTERED OUTPUTS
+  // en covers the whole sequence and stays high one cycle longer once sp/sn are back at 1/0,
+  // so it falls after the pulse even with no tail. With lead_us = 0 it rises at the same edge
+  // as the pulse. stim needs en and the code together, so their order of arrival does not matter.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       fast <= 1'b1;
       busy <= 1'b0;
       sp   <= 1'b1;
       sn   <= 1'b0;
+      en   <= 1'b0;
     end else begin
       fast <= phase_next != IDLE || hold_sync[1];
       busy <= phase_next != IDLE && !powerup_next;
       sp   <= !(phase_next == PULSE && !polarity_next);
       sn   <= phase_next == PULSE && polarity_next;
+      en   <= (phase_next != IDLE && !powerup_next) || !sp || sn;
     end
 
   // SLOW CLOCK

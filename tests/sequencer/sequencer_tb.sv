@@ -13,7 +13,7 @@ module sequencer_tb;
   logic [9:0] lead_us = 10'd3;
   logic [9:0] pulse_us = 10'd2;
   logic [9:0] tail_us = 10'd4;
-  wire        ck, sp, sn, fast, busy;
+  wire        ck, sp, sn, fast, busy, en;
 
   sequencer dut (.*);
 
@@ -34,7 +34,7 @@ module sequencer_tb;
   bit       model_polarity;
   int       model_divider;
   bit       model_slow;
-  bit       model_fast, model_busy, model_sp, model_sn;
+  bit       model_fast, model_busy, model_sp, model_sn, model_en;
   source_t  model_source;
   bit       model_ck;
 
@@ -43,7 +43,7 @@ module sequencer_tb;
     else model_reset_sync <= {model_reset_sync[0], 1'b1};
 
   always @(posedge clk or negedge model_reset_n) begin : model_cycle_step
-    bit stim_edge, hold, open, pulse_on;
+    bit stim_edge, hold, open, pulse_on, pulse_was_on;
     if (!model_reset_n) begin
       model_stim_sync = 3'b111;
       model_hold_sync = 2'b00;
@@ -57,12 +57,14 @@ module sequencer_tb;
       model_busy      = 1'b0;
       model_sp        = 1'b1;
       model_sn        = 1'b0;
+      model_en        = 1'b0;
     end else begin
       stim_edge = model_stim_sync[1] && !model_stim_sync[2];
       hold = model_hold_sync[1];
       model_stim_sync = {model_stim_sync[1:0], stim};
       model_hold_sync = {model_hold_sync[0], fast_hold};
       model_cycle++;
+      pulse_was_on = !model_sp || model_sn;
 
       if (stim_edge && !model_busy) begin
         model_active   = 1'b1;
@@ -89,6 +91,7 @@ module sequencer_tb;
       model_busy = model_active && !model_powerup;
       model_sp   = !(pulse_on && !model_polarity);
       model_sn   = pulse_on && model_polarity;
+      model_en   = model_busy || pulse_was_on;
 
       model_divider++;
       if (model_divider == 50) begin
@@ -134,9 +137,9 @@ module sequencer_tb;
   endtask
 
   task automatic count_unknowns();
-    if (reset_seen && (^{ck, sp, sn, fast, busy}) === 1'bx) begin
+    if (reset_seen && (^{ck, sp, sn, fast, busy, en}) === 1'bx) begin
       reset_unknowns++;
-      if (reset_unknowns <= 20) $display("%t: unknown output %b", $realtime, {ck, sp, sn, fast, busy});
+      if (reset_unknowns <= 20) $display("%t: unknown output %b", $realtime, {ck, sp, sn, fast, busy, en});
     end
   endtask
 
@@ -148,10 +151,18 @@ module sequencer_tb;
     compare("sn", sn, model_sn);
     compare("fast", fast, model_fast);
     compare("busy", busy, model_busy);
+    compare("en", en, model_en);
     checks++;
     if (sp === 1'b0 && sn === 1'b1) begin
       failures++;
       $display("%t: sp/sn driven 0/1", $realtime);
+    end
+
+    // The pulse lies inside en whatever the model says.
+    checks++;
+    if ((sp !== 1'b1 || sn !== 1'b0) && en !== 1'b1) begin
+      failures++;
+      $display("%t: sp/sn at %b/%b with en %b", $realtime, sp, sn, en);
     end
   end
 
@@ -183,6 +194,7 @@ module sequencer_tb;
     compare("sn in reset", sn, 1'b0);
     compare("fast in reset", fast, 1'b1);
     compare("busy in reset", busy, 1'b0);
+    compare("en in reset", en, 1'b0);
   end
 
   // STIMULUS
