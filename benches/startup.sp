@@ -11,6 +11,13 @@ xbias vddb vss pbias bias
 xota mid out out pbias vdd vss ota
 cload out 0 1p
 
+* ZERO-STATE HOLD
+* The supply ramp alone starts the reference in these models, start-up device or not. A leak
+* from nb to vss holds the zero state at slow_cold, where MN2's off-current is smallest, so
+* only the start-up branch can lift the cell there. The leak lowers the running current by
+* at most 2%. At the other corners MN2's off-current starts the cell by itself.
+rleak xbias.nb vss 10Meg
+
 * UNIT MIRROR INTO HALF SUPPLY
 xmirror m pbias vdd vdd sg13_lv_pmos w=10u l=2u ng=2 m=1
 vm m mid 0
