@@ -98,3 +98,9 @@ Amplifier noise not white plus 1/f
 
 Leakage into x counted twice in the model
   The model first added the scnet's charge per cycle, as measured at each clock, to the channel's DC current into x. At 50 kHz that charge holds the network's own junction leakage into x (0.38 pA at fast_hot over a 20 us period), which the channel's operating point already includes, and the baseline step read 1.03 mV at fast_hot. The charge per cycle is now split into injection and leakage from its values at the two clocks, and only the injection is added. The step reads 0.72 mV.
+
+Stimulation pair on by default
+  stim passed sp and sn to the pair through two inverters each, with nothing between them. With every digital input at 0 V, as from an unpowered or unreset digital side, the PMOS was on and pulled in towards vdd, which drove 4.35 uA into the bath at tt while the electrode charged. sp/sn = 0/1 turned both devices on and drew 548.5 uA from vdd above the readout draw, and 324 to 793 uA over the corners (stim_safety deck with the earlier cell and scnet from its schematic). The gate logic now decodes en with the code on the channel's own rails. The PMOS gate is NAND(en, NOR(sp, sn)) and the NMOS gate is the inverse of NAND(en, sp, sn), so the PMOS conducts only for en high and sp/sn = 0/0 and the NMOS only for en high and 1/1. The deck reads 0.05 nA into in with the digital side off and 0.0005 uA of extra vdd current at 0/1 at tt. The on-resistance, the readout leakage and psrr at fast_hot (61.1 dB vdd, 44.4 dB vss) are unchanged.
+
+Start-up rows blind to the start-up device
+  With MS3 removed the startup deck still read 0.78 uA at slow_cold and 1.39 uA at fast_hot with a settling time of 0 us. MN2 (32u/2u) carries 11 nA at zero Vgs with its drain near vdd at tt, and with eight times the width of MN1 the loop gain at low current is above one, so the supply ramp alone starts the reference in these models. Leaks of 100 MOhm or 30 MOhm from nb to vss, or 100 MOhm from pbias to vdd, on a 2 ms ramp did not hold the zero state either. A 10 MOhm leak from nb to vss holds it at slow_cold, where the cell without MS3 stays at 0.83 nA, while the real cell starts at every corner (0.766 to 1.378 uA, at most 2% below the figures without the leak). At tt and the fast corners MN2's off-current starts the cell without MS3 even with that leak. The deck keeps its 100 us ramp with the leak, and the bias_no_startup fault removes MS3.
