@@ -4,8 +4,8 @@ Eskar-Fastpole stimulation pair with the digital side unpowered, then driven to 
 
 * TIMING
 * vdd ramps while every digital input sits at 0 V. The digital side comes up at t_digital
-* with sp/sn = 0/1 and en high, and readout (1/0, en low) follows at t_readout. The measures
-* below read the last 50 us before each change.
+* with sp/sn = 0/1 and en high, and readout (1/0, en low) follows at t_readout. The supply
+* current is read over the last 50 us before each change.
 .param t_ramp=100u t_digital=200u t_readout=300u t_stop=400u
 
 * SUPPLIES
@@ -16,7 +16,8 @@ emid mid 0 vdd 0 0.5
 vbath bath mid 0
 
 * DIGITAL INPUTS
-* The digital supply is 0 V until t_digital. Each level reaches the channel through 10 kOhm.
+* Every level is 0 V until t_digital, as from an unpowered digital supply, and reaches the
+* channel through 10 kOhm. ck stays low throughout.
 vsp spin 0 pwl(0 0 {t_readout} 0 {t_readout+10n} {vdig})
 vsn snin 0 pwl(0 0 {t_digital} 0 {t_digital+10n} {vdig} {t_readout} {vdig} {t_readout+10n} 0)
 ven enin 0 pwl(0 0 {t_digital} 0 {t_digital+10n} {vdig} {t_readout} {vdig} {t_readout+10n} 0)
