@@ -59,5 +59,6 @@ echo "code01_idd_ua = $&idd_code01"
 echo "readout_idd_ua = $&idd_readout"
 echo "code01_excess_ua = $&excess"
 echo "code01_in_na = $&code01_in"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end
