@@ -5,7 +5,7 @@ Eskar-Fastpole pole ratio at the 5 MHz clock
 
 * TIMING
 * The output's period means are fitted over t_span from t_skip after the step.
-.param t_step=20u t_skip=12u t_span=64u tau=16u t_clock=200n t_stop=100u
+.param t_step=10u t_skip=12u t_span=48u tau=16u t_clock=200n t_stop=72u
 
 * SUPPLIES
 vdd vdd 0 {vdd}
