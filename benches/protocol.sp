@@ -4,7 +4,10 @@ Eskar-Fastpole 200 us stimulation protocol with its fast-mode window
 .include $ROOT/benches/sequencer.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * xtrtol keeps trtol at 30 with the XSPICE instances. ngspice would cut it to 1 otherwise.
-.options reltol=1e-3 trtol=30 xtrtol=30
+* Gear integration does not hold the charge on x across the switch edges, and moved the fast
+* clock's level by 0.9 mV between reltol 1e-3 and 2e-3. Trapezoidal integration holds it, and
+* takes 9% fewer time points.
+.options reltol=1e-3 trtol=30 xtrtol=30 method=trap
 
 * TIMING
 * The window opens about 0.6 us after t_stim and the pulse 100 us later. The baseline is

@@ -5,7 +5,8 @@ Eskar-Fastpole recovery after a 5 us pulse to VDD, fast clock held
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * A relaxed tolerance keeps the 5 MHz run short; pole_fast read 1.2% lower with it than at 1e-4.
 * xtrtol keeps trtol at 30 with the XSPICE instances. ngspice would cut it to 1 otherwise.
-.options reltol=1e-3 trtol=30 xtrtol=30
+* Trapezoidal integration holds the charge on x across the switch edges, as in the protocol deck.
+.options reltol=1e-3 trtol=30 xtrtol=30 method=trap
 
 * TIMING
 * The pulse starts lead us after the stim edge. The baseline is the mean over t_baseline before
