@@ -31,7 +31,8 @@ PICTURE_SIZE = (6.0, 3.5)
 PICTURE_DPI = 100
 COMMAND_SOURCES = {"model": "model", "seq_bench": "RTL simulation (Icarus)",
                    "seq_flow": "routed layout (OpenROAD)"}
-CORNER_COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+CORNER_COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red",
+                  "fast_hot_low": "tab:orange"}
 
 
 class DatasheetError(ValueError):
@@ -440,7 +441,7 @@ def pole_picture(run, path):
 
     missing = []
     for bench, row_name, marker in benches:
-        for offset, corner in zip((0.8, 1.0, 1.25), run.config.corners):
+        for offset, corner in zip((0.8, 0.9, 1.1, 1.25), run.config.corners):
             figures = bench_figures(run, bench, corner, row_name, ["ratio", "clock_khz"])
             if figures is None:
                 missing.append(f"{bench} at {corner}")
@@ -517,7 +518,7 @@ def psrr_picture(run, path):
                   linestyle=":" if rows[row_name].stretch else "-", linewidth=1.0)
         axes.annotate(f"{kind} {number(limit)} dB", (frequency * 2, limit), fontsize=7,
                       xytext=(3, -3), textcoords="offset points")
-        for offset, corner in zip((0.85, 1.0, 1.18), run.config.corners):
+        for offset, corner in zip((0.85, 0.95, 1.06, 1.18), run.config.corners):
             names = [f"psrr_vdd_{label}_db", f"psrr_vss_{label}_db"]
             figures = bench_figures(run, bench, corner, row_name, names)
             if figures is None:
