@@ -12,14 +12,15 @@ xbuf ck ckin vdd vss sg13g2_buf_2
 xclk ck ph1 ph1b ph2 ph2b vddclk vss clkgen
 
 * NETWORK UNDER TEST
-xnet in x out ph1 ph1b ph2 ph2b vdd vss scnet
+xnet in x out ref ph1 ph1b ph2 ph2b vdd vss scnet
 vin in 0 {vref}
+vref ref 0 {vref}
 vx x 0 {vref+0.05}
 vout out 0 {vref-0.05}
 
 * S1 AND S2 HELD ON
 * Both switches conduct in series with 10 mV across each and the Cs node at vref.
-xhold inheld xheld outheld vdd vss vdd vss vdd vss scnet
+xhold inheld xheld outheld ref vdd vss vdd vss vdd vss scnet
 vinheld inheld 0 {vref}
 vxheld xheld 0 {vref+0.01}
 voutheld outheld 0 {vref-0.01}

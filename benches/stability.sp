@@ -12,7 +12,7 @@ xbias1 vdd vss pbias1 bias
 xota1 vrefp1 x1 oo1 pbias1 vdd vss ota
 vi1 oo1 out1 dc 0 ac 0
 ii1 0 oo1 dc 0 ac 0
-xnet1 in1 x1 out1 hi lo lo hi vdd vss scnet
+xnet1 in1 x1 out1 vrefp1 hi lo lo hi vdd vss scnet
 xstim1 in1 hi lo lo vdd vss stim
 cload1 out1 0 1p
 rdc1 x1 out1 800Meg noisy=0
@@ -26,7 +26,7 @@ xbias2 vdd vss pbias2 bias
 xota2 vrefp2 x2 oo2 pbias2 vdd vss ota
 vi2 oo2 out2 dc 0 ac 0
 ii2 0 oo2 dc 0 ac 0
-xnet2 in2 x2 out2 lo hi hi lo vdd vss scnet
+xnet2 in2 x2 out2 vrefp2 lo hi hi lo vdd vss scnet
 xstim2 in2 hi lo lo vdd vss stim
 cload2 out2 0 1p
 rdc2 x2 out2 800Meg noisy=0

@@ -98,3 +98,9 @@ Amplifier noise not white plus 1/f
 
 Leakage into x counted twice in the model
   The model first added the scnet's charge per cycle, as measured at each clock, to the channel's DC current into x. At 50 kHz that charge holds the network's own junction leakage into x (0.38 pA at fast_hot over a 20 us period), which the channel's operating point already includes, and the baseline step read 1.03 mV at fast_hot. The charge per cycle is now split into injection and leakage from its values at the two clocks, and only the injection is added. The step reads 0.72 mV.
+
+Supply ripple near the clock folded into the band
+  With Cs's bottom plate on vss, Cs sampled vss every clock period, so vss ripple at 49 kHz (fck - 1 kHz) came out at 1 kHz. The psrr_49k deck read 33.9 dB at tt for vss against the 40 dB of the 1 kHz row, with the vdd figure at 59.3 dB. The bottom plate is now on vref, which scnet takes as a port, and the same deck reads 49.5 dB (vss) and 59.3 dB (vdd) at tt. What remains on vss is the Cs node's own wiring and junctions to the substrate, about 3 fF of the 25 fF.
+
+C1 unit left floating after the array was redrawn
+  The first extraction of the redrawn array held 19 units of C1 and one unit on a net of its own. The loop that skips the in straps beside the out risers reused the name of the array's gap variable, so every in strap was drawn 8 nm long instead of 5 um. The other units still reached in through their links to the bus, but the unit at column 9, row 2 has none and lost its only strap. The loop variable has a name of its own, and the extraction holds 20 units of C1 and 2 of C2.

@@ -32,8 +32,20 @@ set gap 5000                                    ;# room for one exit strap with 
 set pitch [expr {$plate + $gap}]
 set columns 13                                  ;# 11 inner columns and the ring
 set rows 4                                      ;# 2 inner rows and the ring
-set middle 6                                    ;# inner column that holds C2
+set middle 6                                    ;# centre column, under the switch block
 set strap 2000
+
+# C2 takes one unit in each of two columns mirrored about the centre, on
+# opposite rows. The array's mean squared distance from the centre in x is 10
+# pitches squared, and columns 3 and 9 sit at 9, so a dome-shaped gradient
+# shifts C2 almost as much as C1.
+set c2_units {{3 2} {9 1}}
+set risers {{3 2} {8 1}}                        ;# gaps that carry out up to the north bus
+
+proc is_c2 {column row} {
+    global c2_units
+    return [expr {[list $column $row] in $c2_units}]
+}
 
 proc unit {column row} {
     global pitch surround mim inset
@@ -58,7 +70,7 @@ for {set row 0} {$row < $rows} {incr row} {
 # bridge, a TopMetal1 bridge and TopVia1 between them, except where an exit
 # strap passes: there the bridge on the strap's own layer is left out.
 set half [expr {$plate / 2}]
-set exits {{0 5 m6} {3 5 m5} {3 6 m6}}
+set exits {{0 5 m6} {3 5 m5} {3 3 m6} {3 8 m6}}
 
 proc bridge {direction x1 y1 x2 y2 layers} {
     global surround inset
@@ -114,17 +126,23 @@ foreach column {3 9} {
 
 # BOTTOM PLATES OF C1 (in)
 # Metal5 straps in the lower half of each row, links between the rows, and a
-# bus below row 1. None of them passes a C2 plate.
+# bus below row 1. None of them touches a C2 plate or crosses a riser of out.
 foreach row {1 2} {
     for {set column 1} {$column < $columns - 2} {incr column} {
-        if {$column == $middle - 1 || $column == $middle} continue
+        if {[is_c2 $column $row] || [is_c2 [expr {$column + 1}] $row]} continue
+        set crossed 0
+        foreach riser $risers {
+            lassign $riser passage lowest
+            if {$passage == $column && $row >= $lowest} {set crossed 1}
+        }
+        if {$crossed} continue
         set x1 [expr {$column * $pitch + $plate}]
         set y [expr {$row * $pitch}]
         rect m5 $x1 [expr {$y + 5000}] [expr {$x1 + $gap}] [expr {$y + 11000}]
     }
 }
 for {set column 1} {$column < $columns - 1} {incr column} {
-    if {$column in [list 3 9 $middle]} continue
+    if {$column in {3 9}} continue
     set x [expr {$column * $pitch}]
     rect m5 [expr {$x + 6000}] [expr {$pitch + $plate}] [expr {$x + 21000}] [expr {2 * $pitch}]
 }
@@ -132,7 +150,7 @@ set bus_low [expr {$plate + 1000}]
 set bus_high [expr {$plate + 3000}]
 rect m5 $pitch $bus_low [expr {($columns - 2) * $pitch + $plate}] $bus_high
 for {set column 1} {$column < $columns - 1} {incr column} {
-    if {$column == $middle} continue
+    if {[is_c2 $column 1]} continue
     set x [expr {$column * $pitch}]
     rect m5 [expr {$x + 6000}] $bus_high [expr {$x + 21000}] $pitch
 }
@@ -141,20 +159,38 @@ set in_x2 [expr {$in_x1 + $strap}]
 rect m5 $in_x1 -3000 $in_x2 $bus_high
 
 # BOTTOM PLATES OF C2 (out)
-set x [expr {$middle * $pitch}]
-rect m5 [expr {$x + 6000}] [expr {$pitch + $plate}] [expr {$x + 21000}] [expr {2 * $pitch}]
+# Each C2 plate reaches a riser in the gap beside it on its inner side, and the
+# risers meet on a Metal5 bus above the north ring.
+set ring_top [expr {3 * $pitch + $plate}]
+set out_bus_low [expr {$ring_top + 1000}]
+set out_bus_high [expr {$ring_top + 3000}]
+set north [expr {2 * $pitch + $plate}]
+foreach unit $c2_units riser $risers {
+    lassign $unit column row
+    set passage [lindex $riser 0]
+    set x [expr {$column * $pitch}]
+    set riser_x1 [expr {$passage * $pitch + $plate + 1500}]
+    set riser_x2 [expr {$riser_x1 + $strap}]
+    if {$row == 2} {
+        rect m5 [expr {$x + 20000}] $north [expr {$x + $plate}] [expr {$north + 3000}]
+        rect m5 [expr {$x + 20000}] [expr {$north + 1000}] $riser_x2 [expr {$north + 3000}]
+        rect m5 $riser_x1 [expr {$north + 1000}] $riser_x2 $out_bus_high
+    } else {
+        set y [expr {$row * $pitch}]
+        rect m5 $riser_x1 [expr {$y + 5000}] $x [expr {$y + 11000}]
+        rect m5 $riser_x1 [expr {$y + 5000}] $riser_x2 $out_bus_high
+    }
+    lappend riser_edges $riser_x1 $riser_x2
+}
+rect m5 [tcl::mathfunc::min {*}$riser_edges] $out_bus_low [tcl::mathfunc::max {*}$riser_edges] $out_bus_high
 set out_x1 [expr {$middle * $pitch + $plate + 1500}]
 set out_x2 [expr {$out_x1 + $strap}]
-set north [expr {2 * $pitch + $plate}]
-rect m5 [expr {$x + 20000}] $north [expr {$x + $plate}] [expr {$north + 3000}]
-rect m5 [expr {$x + 20000}] [expr {$north + 1000}] $out_x2 [expr {$north + 3000}]
 
 # SWITCH BLOCK
 # S1 and S2 sit above the north ring between the x and out exits, with Cs
 # below them, so the Cs node stays a few microns long.
 set x_x1 [expr {($middle - 1) * $pitch + $plate + 1500}]
 set x_x2 [expr {$x_x1 + $strap}]
-set ring_top [expr {3 * $pitch + $plate}]
 set row_y 140000
 set nmos [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.6 l 0.13 nf 1 guard 0 topc 1 botc 0 doports 0]
 set pmos [magic::gencell_makecell sg13g2::sg13_lv_pmos w 0.6 l 0.13 nf 1 guard 0 topc 1 botc 0 doports 0]
@@ -170,9 +206,9 @@ foreach {name cell x} $devices {
 # Exit straps, x on TopMetal1 and out on Metal5
 set stack_y 135600
 rect m6 $x_x1 [expr {2 * $pitch + 16000}] $x_x2 [expr {$stack_y + 900}]
-rect m5 $out_x1 [expr {$north + 1000}] $out_x2 [expr {$stack_y + 400}]
+rect m5 $out_x1 $out_bus_low $out_x2 [expr {$stack_y + 400}]
 
-# Cs, bottom plate to the ring dummy below it
+# Cs, bottom plate west to the vref port
 set cs_mim 3550                                 ;# MIM part of Cs: with the switches and extracted wiring 25.1 fF effective
 set cs_center [expr {$middle * $pitch + 13180}]  ;# between the x and out exits
 set cs_x [expr {($cs_center - $cs_mim / 2) / 5 * 5}]
@@ -181,7 +217,8 @@ rect m5 [expr {$cs_x - $surround}] [expr {$cs_y - $surround}] [expr {$cs_x + $cs
 rect mimcap $cs_x $cs_y [expr {$cs_x + $cs_mim}] [expr {$cs_y + $cs_mim}]
 rect mimcc [expr {$cs_x + $inset}] [expr {$cs_y + $inset}] [expr {$cs_x + $cs_mim - $inset}] [expr {$cs_y + $cs_mim - $inset}]
 set cs_mid [expr {$cs_x + $cs_mim / 2}]
-rect m5 [expr {$cs_mid - 1500}] $ring_top [expr {$cs_mid + 1500}] [expr {$cs_y - $surround}]
+set vref_x 181000
+rect m5 $vref_x $cs_y [expr {$cs_x - $surround}] [expr {$cs_y + 2000}]
 
 # Source and drain stubs, drawn apart and down to Metal3 buses
 set pad_low [expr {$row_y - 260}]
@@ -261,6 +298,7 @@ foreach name {N1 P2 P4 N3} {
 pin in m5 [expr {($in_x1 + $in_x2) / 2}] -2000
 pin x m6 $x_mid 125000
 pin out m5 $out_mid 125000
+pin vref m5 [expr {$vref_x + 200}] [expr {$cs_y + 1000}]
 pin ph1 m2 $at(N1) [expr {$gate_top - 200}]
 pin ph1b m2 $at(P2) [expr {$gate_top - 200}]
 pin ph2 m2 $at(N3) [expr {$gate_top - 200}]

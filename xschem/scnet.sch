@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=in}
 C {iopin.sym} -400 -560 0 0 {name=p2 lab=x}
 C {iopin.sym} -400 -520 0 0 {name=p3 lab=out}
+C {iopin.sym} -400 -240 0 0 {name=p10 lab=vref}
 C {ipin.sym} -400 -480 0 0 {name=p4 lab=ph1}
 C {ipin.sym} -400 -440 0 0 {name=p5 lab=ph1b}
 C {ipin.sym} -400 -400 0 0 {name=p6 lab=ph2}
@@ -75,7 +76,7 @@ C {sg13g2_pr/cap_cmim.sym} 1320 -520 0 0 {name=C120 model=cap_cmim w=25.765u l=2
 C {lab_pin.sym} 1320 -550 0 0 {name=l48 lab=x}
 C {lab_pin.sym} 1320 -490 0 0 {name=l49 lab=in}
 T {Square unit of 1.000 pF (1.5 fF/um2 and 0.04 fF/um edge).
-The bottom plate (minus) carries the larger parasitic, so it faces in, out or vss, never x or cs.} -200 -440 0 0 0.25 0.25 {}
+The bottom plate (minus) carries the larger parasitic, so it faces in, out, vref or vss, never x or cs.} -200 -440 0 0 0.25 0.25 {}
 T {C2, 2 units} -200 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -200 -240 0 0 {name=C201 model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -270 0 0 {name=l50 lab=x}
@@ -86,9 +87,12 @@ C {lab_pin.sym} -120 -210 0 0 {name=l53 lab=out}
 T {Cs} 100 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 100 -240 0 0 {name=C301 model=cap_cmim w=3.55u l=3.55u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -270 0 0 {name=l54 lab=cs}
-C {lab_pin.sym} 100 -210 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 100 -210 0 0 {name=l55 lab=vref}
 T {MIM part of Cs for 25.1 fF effective at tt,
-with switch junctions, channel charge and wiring} 140 -280 0 0 0.25 0.25 {}
+with switch junctions, channel charge and wiring.
+Bottom plate on vref rather than vss: Cs samples
+its bottom node every clock period, and vss ripple
+near fck would fold into the band.} 140 -280 0 0 0.25 0.25 {}
 T {S1, phase 1} -200 -130 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 -40 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -140 -70 0 1 {name=l56 lab=x}

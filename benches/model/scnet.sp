@@ -8,6 +8,7 @@ Eskar-Fastpole model block run: scnet charge per cycle and capacitors
 vdd vdd 0 {vdd}
 vss vss 0 0
 vdig vdig 0 {vdig}
+vref ref 0 {vref}
 
 * CLOCK
 vck ckin 0 pulse(0 {vdig} 0 1n 1n {0.5/fck-1n} {1/fck})
@@ -17,19 +18,19 @@ xbuf ck ckin vdig vss sg13g2_buf_2
 * One copy sees x above out by swing and the other below it. The difference of their charges
 * per cycle gives Cs, and their mean the charge that the switches inject into x.
 xclka ck ph1a ph1ba ph2a ph2ba vdd vss clkgen
-xneta ina xa outa ph1a ph1ba ph2a ph2ba vdd vss scnet
+xneta ina xa outa ref ph1a ph1ba ph2a ph2ba vdd vss scnet
 vina ina 0 {vref}
 vxa xa 0 {vref+swing/2}
 vouta outa 0 {vref-swing/2}
 xclkb ck ph1b ph1bb ph2b ph2bb vdd vss clkgen
-xnetb inb xb outb ph1b ph1bb ph2b ph2bb vdd vss scnet
+xnetb inb xb outb ref ph1b ph1bb ph2b ph2bb vdd vss scnet
 vinb inb 0 {vref}
 vxb xb 0 {vref-swing/2}
 voutb outb 0 {vref+swing/2}
 
 * CAPACITORS
 * A third copy with S1 on and S2 off takes a step on out, then on in, with x held.
-xnetc inc xc outc vdd vss vss vdd vdd vss scnet
+xnetc inc xc outc ref vdd vss vss vdd vdd vss scnet
 vinc inc 0 pwl(0 {vref} 0.7u {vref} 0.71u {vref+swing})
 vxc xc 0 {vref}
 voutc outc 0 pwl(0 {vref} 0.4u {vref} 0.41u {vref+swing})
