@@ -6,7 +6,7 @@ Eskar-Fastpole supply rejection at 1 MHz, 50 kHz clock
 * TIMING
 * The 20th harmonic of the clock falls on f_ripple, so every tone is read as the difference
 * from the quiet first run, over cycles periods from t_measure.
-.param f_ripple=1meg t_measure=40u cycles=40 t_clock=20u t_stop=81u
+.param f_ripple=1meg f_read=1meg t_measure=40u cycles=40 t_clock=20u t_stop=81u
 .param ripple_vdd=0 ripple_vss=0 tone=0
 
 * SUPPLIES WITH RIPPLE

@@ -104,3 +104,6 @@ Supply ripple near the clock folded into the band
 
 C1 unit left floating after the array was redrawn
   The first extraction of the redrawn array held 19 units of C1 and one unit on a net of its own. The loop that skips the in straps beside the out risers reused the name of the array's gap variable, so every in strap was drawn 8 nm long instead of 5 um. The other units still reached in through their links to the bus, but the unit at column 9, row 2 has none and lost its only strap. The loop variable has a name of its own, and the extraction holds 20 units of C1 and 2 of C2.
+
+Gain read high after a settled start
+  The first psrr deck with a settled start read gain_1k = 10.026 at tt where the gain deck reads 9.932. A tone that starts as a sine from the operating point excites the 100 Hz pole, and its 1.6 ms decay leaks into the first cycle of the transform: 1.0% at 0.4 ms and 0.6% at 1.5 ms. Each tone at 1 kHz now starts at -5.71 degrees, -atan(100 Hz / 1 kHz), where the response behind the pole starts on its steady waveform, and the deck reads 9.935.

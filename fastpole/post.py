@@ -337,24 +337,34 @@ def noise(folder):
 
 
 def supply_rejection(folder, prefix, label):
-    """Input-referred rejection of ripple on vdd and on vss at the deck's f_ripple."""
+    """Input-referred rejection of ripple on vdd and on vss at the deck's f_ripple.
+
+    The output and the gain are read at f_read, which differs from f_ripple where ripple near
+    the clock is folded into the band. Rejection is the ripple's amplitude over the output
+    component at f_read, referred to the input by the gain at f_read.
+    """
     params = deck_parameters(folder)
-    frequency, start = parameter(params, "f_ripple"), parameter(params, "t_measure")
-    cycles = whole_cycles(parameter(params, "cycles") / frequency, frequency, prefix)
+    ripple, read = parameter(params, "f_ripple"), parameter(params, "f_read")
+    start = parameter(params, "t_measure")
+    window = parameter(params, "cycles") / read
+    cycles = whole_cycles(window, read, prefix)
+    ripple_cycles = whole_cycles(window, ripple, prefix)
     quiet = read_table(folder / f"{prefix}_quiet.txt")
     tone = read_table(folder / f"{prefix}_in.txt")
-    signal = (tone_difference(tone, quiet, "v(out)", frequency, start, cycles) /
-              tone_difference(tone, quiet, "v(in)", frequency, start, cycles))
+    signal = (tone_difference(tone, quiet, "v(out)", read, start, cycles) /
+              tone_difference(tone, quiet, "v(in)", read, start, cycles))
     emit(f"gain_{label}", abs(signal))
     rejection = {}
     for rail in ("vdd", "vss"):
         file = f"{prefix}_{rail}.txt"
         run = read_table(folder / file)
-        supply = measure.tone(run["time"], column(run, f"v({rail})", file), frequency, start, cycles)
-        leak = tone_difference(run, quiet, "v(out)", frequency, start, cycles) / supply
+        supply = measure.tone(run["time"], column(run, f"v({rail})", file), ripple, start, ripple_cycles)
+        leak = tone_difference(run, quiet, "v(out)", read, start, cycles) / supply
+        if leak == 0:
+            raise measure.MeasureError(f"{file}: no output at {read:g} Hz")
         rejection[rail] = 20 * math.log10(abs(signal) / abs(leak))
         emit(f"psrr_{rail}_{label}_db", rejection[rail])
-    emit("drift_mv", drift(quiet, start, start + cycles / frequency, parameter(params, "t_clock")) * 1e3)
+    emit("drift_mv", drift(quiet, start, start + window, parameter(params, "t_clock")) * 1e3)
     emit(f"psrr_{label}_db", min(rejection.values()))
 
 
@@ -364,6 +374,14 @@ def psrr(folder):
 
 def psrr_hf(folder):
     supply_rejection(folder, "psrr_hf", "1m")
+
+
+def psrr_49k(folder):
+    supply_rejection(folder, "psrr_49k", "49k")
+
+
+def psrr_fast(folder):
+    supply_rejection(folder, "psrr_fast", "fast")
 
 
 def offset(folder):
@@ -400,6 +418,8 @@ FIGURES = {
     "noise": noise,
     "psrr": psrr,
     "psrr_hf": psrr_hf,
+    "psrr_49k": psrr_49k,
+    "psrr_fast": psrr_fast,
     "offset": offset,
 }
 

@@ -241,7 +241,7 @@ def psrr_files(tmp_path, vdd_gain, vss_gain, ramp=1.8):
         supply = (1.2 if rail == "vdd" else 0.0) + ripple
         write(tmp_path / f"psrr_{rail}.txt", {"time": t, "v(in)": np.full(t.size, 0.6),
                                                "v(out)": common + gain * ripple, f"v({rail})": supply})
-    deck(tmp_path, ".param f_ripple=1k t_measure=1.5m cycles=1 t_clock=20u")
+    deck(tmp_path, ".param f_ripple=1k f_read={f_ripple} t_measure=1.5m cycles=1 t_clock=20u")
 
 
 @pytest.mark.parametrize("vdd_gain, vss_gain", [(0.01, 0.1), (0.1, 0.01)])
@@ -260,13 +260,51 @@ def test_psrr_takes_the_worse_supply(tmp_path, capsys, vdd_gain, vss_gain):
 
 def test_psrr_needs_whole_cycles_and_its_quiet_run(tmp_path):
     psrr_files(tmp_path, 0.01, 0.1)
-    deck(tmp_path, ".param f_ripple=1k t_measure=1.5m cycles=1.5 t_clock=20u")
+    deck(tmp_path, ".param f_ripple=1k f_read=1k t_measure=1.5m cycles=1.5 t_clock=20u")
     with pytest.raises(measure.MeasureError, match="whole"):
+        post.psrr(tmp_path)
+    deck(tmp_path, ".param f_ripple=1k t_measure=1.5m cycles=1 t_clock=20u")
+    with pytest.raises(measure.MeasureError, match="f_read"):
         post.psrr(tmp_path)
     psrr_files(tmp_path, 0.01, 0.1)
     (tmp_path / "psrr_quiet.txt").unlink()
     with pytest.raises(measure.MeasureError):
         post.psrr(tmp_path)
+
+
+def alias_files(tmp_path, vdd_fold, vss_fold, ripple_frequency=49e3):
+    """Ripple at 49 kHz whose folded part lands at 1 kHz, beside a larger part left at 49 kHz."""
+    t = np.arange(0, 1.41e-3, 0.1e-6)
+    common = 0.6 - 0.3 * t + 2e-3 * square(t, 20e-6)
+    tone = 1e-3 * np.sin(2 * math.pi * 1e3 * t)
+    ripple = 5e-3 * np.sin(2 * math.pi * ripple_frequency * t)
+    write(tmp_path / "psrr_49k_quiet.txt", {"time": t, "v(in)": np.full(t.size, 0.6), "v(out)": common})
+    write(tmp_path / "psrr_49k_in.txt", {"time": t, "v(in)": 0.6 + tone, "v(out)": common - 10 * tone})
+    for rail, fold in (("vdd", vdd_fold), ("vss", vss_fold)):
+        folded = fold * 5e-3 * np.sin(2 * math.pi * 1e3 * t + 1.0)
+        write(tmp_path / f"psrr_49k_{rail}.txt",
+              {"time": t, "v(in)": np.full(t.size, 0.6), "v(out)": common + 0.2 * ripple + folded,
+               f"v({rail})": (1.2 if rail == "vdd" else 0.0) + ripple})
+    deck(tmp_path, f".param f_ripple={ripple_frequency:g} f_read=1k t_measure=0.4m cycles=1 t_clock=20u")
+
+
+@pytest.mark.parametrize("vdd_fold, vss_fold", [(0.001, 0.1), (0.1, 0.001)])
+def test_psrr_49k_reads_the_folded_tone(tmp_path, capsys, vdd_fold, vss_fold):
+    alias_files(tmp_path, vdd_fold, vss_fold)
+    post.psrr_49k(tmp_path)
+    got = figures(capsys.readouterr().out)
+    worse = "vdd" if vdd_fold > vss_fold else "vss"
+    better = "vss" if worse == "vdd" else "vdd"
+    assert got["gain_49k"] == pytest.approx(10.0, rel=1e-4)
+    assert got["psrr_49k_db"] == pytest.approx(40.0, abs=0.05)
+    assert got[f"psrr_{worse}_49k_db"] == pytest.approx(40.0, abs=0.05)
+    assert got[f"psrr_{better}_49k_db"] == pytest.approx(80.0, abs=0.05)
+
+
+def test_psrr_49k_needs_whole_ripple_cycles(tmp_path):
+    alias_files(tmp_path, 0.001, 0.1, ripple_frequency=49.5e3)
+    with pytest.raises(measure.MeasureError, match="whole"):
+        post.psrr_49k(tmp_path)
 
 
 @pytest.mark.parametrize("vdd_gain, vss_gain", [(0.02, 0.2), (0.2, 0.02)])
@@ -282,7 +320,7 @@ def test_psrr_hf_removes_the_clock_harmonic(tmp_path, capsys, vdd_gain, vss_gain
         write(tmp_path / f"psrr_hf_{rail}.txt", {"time": t, "v(in)": np.full(t.size, 0.6),
                                                  "v(out)": common + gain * ripple,
                                                  f"v({rail})": ripple})
-    deck(tmp_path, ".param f_ripple=1meg t_measure=40u cycles=40 t_clock=20u")
+    deck(tmp_path, ".param f_ripple=1meg f_read=1meg t_measure=40u cycles=40 t_clock=20u")
     post.psrr_hf(tmp_path)
     got = figures(capsys.readouterr().out)
     assert got["gain_1m"] == pytest.approx(2.0, rel=1e-3)
