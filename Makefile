@@ -128,3 +128,11 @@ crossings: deps all
 	    --out $(BUILD)/crossings/$$corner | tee -a $(BUILD)/crossings/crossings.log; \
 	done
 	python3 -m fastpole.crossings signoff/fastpole.limits.toml $(BUILD)/crossings/crossings.log doc/crossings.rst $(CROSSINGS)
+
+# FAST WINDOW SUPPLY REJECTION
+# Ripple at 1 kHz on each rail with the 5 MHz clock, at tt. Each rail takes about 22 CPU-minutes,
+# so this is not part of CI.
+.PHONY: fast_window
+
+fast_window: deps all
+	signoff sim signoff/fastpole.toml psrr_fast_vdd psrr_fast_vss --corner tt --samples 0 --out $(BUILD)/fast_window

@@ -12,7 +12,7 @@ Eskar-Fastpole supply rejection at 1 kHz, 50 kHz clock
 
 * START PHASE
 * A tone that starts from the operating point excites the 100 Hz pole, whose 1.6 ms decay read
-* the gain 1.2% high over the first cycle after 0.4 ms. Started at -atan(100 Hz / f_read), the
+* the gain 1% high over the first cycle after 0.4 ms. Started at -atan(100 Hz / f_read), the
 * response that passes the pole starts on its own steady waveform, so nothing decays.
 .param phase=-5.71
 

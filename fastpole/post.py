@@ -380,8 +380,40 @@ def psrr_49k(folder):
     supply_rejection(folder, "psrr_49k", "49k")
 
 
-def psrr_fast(folder):
-    supply_rejection(folder, "psrr_fast", "fast")
+def fast_rejection(folder, rail):
+    """Rejection of ripple on one rail with the 5 MHz clock, read against a run with the tone alone.
+
+    Both runs carry the bath tone, which gives the gain. The 10 kHz pole leaves no drift to
+    cancel, so the tone is read from its own run.
+    """
+    prefix = f"psrr_fast_{rail}"
+    params = deck_parameters(folder)
+    ripple, read = parameter(params, "f_ripple"), parameter(params, "f_read")
+    start = parameter(params, "t_measure")
+    window = parameter(params, "cycles") / read
+    cycles = whole_cycles(window, read, prefix)
+    ripple_cycles = whole_cycles(window, ripple, prefix)
+    tone = read_table(folder / f"{prefix}_tone.txt")
+    file = f"{prefix}_ripple.txt"
+    run = read_table(folder / file)
+    t = tone["time"]
+    vin = measure.tone(t, column(tone, "v(in)"), read, start, cycles)
+    signal = measure.tone(t, column(tone, "v(out)"), read, start, cycles) / vin
+    supply = measure.tone(run["time"], column(run, f"v({rail})", file), ripple, start, ripple_cycles)
+    leak = tone_difference(run, tone, "v(out)", read, start, cycles) / supply
+    if leak == 0:
+        raise measure.MeasureError(f"{file}: no output at {read:g} Hz")
+    emit("gain_fast", abs(signal))
+    emit(f"psrr_{rail}_fast_db", 20 * math.log10(abs(signal) / abs(leak)))
+    emit("drift_mv", drift(tone, start, start + window, parameter(params, "t_clock")) * 1e3)
+
+
+def psrr_fast_vdd(folder):
+    fast_rejection(folder, "vdd")
+
+
+def psrr_fast_vss(folder):
+    fast_rejection(folder, "vss")
 
 
 def offset(folder):
@@ -419,7 +451,8 @@ FIGURES = {
     "psrr": psrr,
     "psrr_hf": psrr_hf,
     "psrr_49k": psrr_49k,
-    "psrr_fast": psrr_fast,
+    "psrr_fast_vdd": psrr_fast_vdd,
+    "psrr_fast_vss": psrr_fast_vss,
     "offset": offset,
 }
 

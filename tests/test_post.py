@@ -307,6 +307,45 @@ def test_psrr_49k_needs_whole_ripple_cycles(tmp_path):
         post.psrr_49k(tmp_path)
 
 
+def fast_files(tmp_path, rail, leak, ripple_frequency=1e3):
+    """Tone run and tone-plus-ripple run with 5 MHz clock ripple and a gain of 1 at 1 kHz."""
+    t = np.arange(0, 1.11e-3, 20e-9)
+    clock = 2e-3 * square(t, 200e-9)
+    tone = 1e-3 * np.sin(2 * math.pi * 1e3 * t)
+    out = 0.6 + clock - 1.0 * np.cos(2 * math.pi * 1e3 * t) * 1e-3
+    ripple = 5e-3 * np.sin(2 * math.pi * ripple_frequency * t)
+    prefix = f"psrr_fast_{rail}"
+    write(tmp_path / f"{prefix}_tone.txt", {"time": t, "v(in)": 0.6 + tone, "v(out)": out})
+    write(tmp_path / f"{prefix}_ripple.txt",
+          {"time": t, "v(in)": 0.6 + tone, "v(out)": out + leak * ripple,
+           f"v({rail})": (1.2 if rail == "vdd" else 0.0) + ripple})
+    deck(tmp_path, f".param f_ripple={ripple_frequency:g} f_read=1k t_measure=0.1m cycles=1 t_clock=200n")
+
+
+@pytest.mark.parametrize("rail, leak, expected", [("vdd", 0.01, 40.0), ("vss", 0.001, 60.0)])
+def test_fast_rejection_reads_the_tone_from_its_own_run(tmp_path, capsys, rail, leak, expected):
+    fast_files(tmp_path, rail, leak)
+    getattr(post, f"psrr_fast_{rail}")(tmp_path)
+    got = figures(capsys.readouterr().out)
+    assert got["gain_fast"] == pytest.approx(1.0, rel=1e-3)
+    assert got[f"psrr_{rail}_fast_db"] == pytest.approx(expected, abs=0.05)
+
+
+def test_fast_rejection_needs_both_runs_and_whole_cycles(tmp_path):
+    fast_files(tmp_path, "vss", 0.001)
+    (tmp_path / "psrr_fast_vss_tone.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.psrr_fast_vss(tmp_path)
+    fast_files(tmp_path, "vss", 0.001, ripple_frequency=1.5e3)
+    with pytest.raises(measure.MeasureError, match="whole"):
+        post.psrr_fast_vss(tmp_path)
+    fast_files(tmp_path, "vss", 0.001)
+    (tmp_path / "psrr_fast_vss_ripple.txt").rename(tmp_path / "psrr_fast_vdd_ripple.txt")
+    (tmp_path / "psrr_fast_vss_tone.txt").rename(tmp_path / "psrr_fast_vdd_tone.txt")
+    with pytest.raises(measure.MeasureError, match="no column v\\(vdd\\)"):
+        post.psrr_fast_vdd(tmp_path)
+
+
 @pytest.mark.parametrize("vdd_gain, vss_gain", [(0.02, 0.2), (0.2, 0.02)])
 def test_psrr_hf_removes_the_clock_harmonic(tmp_path, capsys, vdd_gain, vss_gain):
     t = np.arange(0, 81e-6, 5e-9)
