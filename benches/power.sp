@@ -42,8 +42,8 @@ echo "power_uw = $&power_uw"
 rusage time accept rejected
 
 * FAST WINDOW
-* 25 whole periods of the 5 MHz clock after 10 us. A 5 MHz microsecond costs about 15 times a
-* readout one, and the mean from 20 to 30 us read the same within 0.1 uW.
+* 25 whole periods of the 5 MHz clock after 10 us. A microsecond at 5 MHz costs about 80 times
+* one at 50 kHz, and the mean from 20 to 30 us read the same within 0.1 uW.
 alterparam t_clock=200n
 reset
 tran 0.2u 15u
