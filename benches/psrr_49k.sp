@@ -5,16 +5,17 @@ Eskar-Fastpole supply ripple at fck - 1 kHz, read at 1 kHz, 50 kHz clock
 
 * TIMING
 * Ripple at f_ripple on vdd or vss is sampled by the network every clock period and folds to
-* f_read, 1 kHz. A bath tone at f_read gives the gain. Every tone starts as a sine from the
-* operating point, and the output is read over cycles periods of f_read from t_measure, as the
-* difference from the quiet first run, which starts and drifts the same way.
+* f_read, 1 kHz. A bath tone at f_read gives the gain. The output is read over cycles periods
+* of f_read from t_measure, as the difference from the quiet first run, which starts and drifts
+* the same way.
 .param f_ripple=49k f_read=1k t_measure=0.4m cycles=1 t_clock=20u t_stop=1.41m
 .param ripple_vdd=0 ripple_vss=0 tone=0 r_readout=800Meg
 
 * START PHASE
 * A tone that starts from the operating point excites the 100 Hz pole, whose 1.6 ms decay read
 * the gain 1% high over the first cycle after 0.4 ms. Started at -atan(100 Hz / f_read), the
-* response that passes the pole starts on its own steady waveform, so nothing decays.
+* response that passes the pole starts on its own steady waveform, so nothing decays. The folded
+* ripple's phase is set by the clock, not by this, and its figure can read up to 0.1 dB off.
 .param phase=-5.71
 
 * SUPPLIES WITH RIPPLE
