@@ -104,3 +104,12 @@ Stimulation pair on by default
 
 Start-up rows blind to the start-up device
   With MS3 removed the startup deck still read 0.78 uA at slow_cold and 1.39 uA at fast_hot with a settling time of 0 us. MN2 (32u/2u) carries 11 nA at zero Vgs with its drain near vdd at tt, and with eight times the width of MN1 the loop gain at low current is above one, so the supply ramp alone starts the reference in these models. Leaks of 100 MOhm or 30 MOhm from nb to vss, or 100 MOhm from pbias to vdd, on a 2 ms ramp did not hold the zero state either. A 10 MOhm leak from nb to vss holds it at slow_cold, where the cell without MS3 stays at 0.83 nA, while the real cell starts at every corner (0.766 to 1.378 uA, at most 2% below the figures without the leak). At tt and the fast corners MN2's off-current starts the cell without MS3 even with that leak. The deck keeps its 100 us ramp with the leak, and the bias_no_startup fault removes MS3.
+
+Supply ripple near the clock folded into the band
+  With Cs's bottom plate on vss, Cs sampled vss every clock period, so vss ripple at 49 kHz (fck - 1 kHz) came out at 1 kHz. The psrr_49k deck read 33.9 dB at tt for vss against the 40 dB of the 1 kHz row, with the vdd figure at 59.3 dB. The bottom plate is now on vref, which scnet takes as a port, and the same deck reads 49.5 dB (vss) and 59.3 dB (vdd) at tt. What remains on vss is the Cs node's own wiring and junctions to the substrate, about 3 fF of the 25 fF.
+
+C1 unit left floating after the array was redrawn
+  The first extraction of the redrawn array held 19 units of C1 and one unit on a net of its own. The loop that skips the in straps beside the out risers reused the name of the array's gap variable, so every in strap was drawn 8 nm long instead of 5 um. The other units still reached in through their links to the bus, but the unit at column 9, row 2 has none and lost its only strap. The loop variable has a name of its own, and the extraction holds 20 units of C1 and 2 of C2.
+
+Gain read high after a settled start
+  The first psrr deck with a settled start read gain_1k = 10.026 at tt where the gain deck reads 9.932. A tone that starts as a sine from the operating point excites the 100 Hz pole, and its 1.6 ms decay leaks into the first cycle of the transform: 1.0% at 0.4 ms and 0.6% at 1.5 ms. Each tone at 1 kHz now starts at -5.71 degrees, -atan(100 Hz / 1 kHz), where the response behind the pole starts on its steady waveform, and the deck reads 9.935.

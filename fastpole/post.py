@@ -347,24 +347,34 @@ def noise(folder):
 
 
 def supply_rejection(folder, prefix, label):
-    """Input-referred rejection of ripple on vdd and on vss at the deck's f_ripple."""
+    """Input-referred rejection of ripple on vdd and on vss at the deck's f_ripple.
+
+    The output and the gain are read at f_read, which differs from f_ripple where ripple near
+    the clock is folded into the band. Rejection is the ripple's amplitude over the output
+    component at f_read, referred to the input by the gain at f_read.
+    """
     params = deck_parameters(folder)
-    frequency, start = parameter(params, "f_ripple"), parameter(params, "t_measure")
-    cycles = whole_cycles(parameter(params, "cycles") / frequency, frequency, prefix)
+    ripple, read = parameter(params, "f_ripple"), parameter(params, "f_read")
+    start = parameter(params, "t_measure")
+    window = parameter(params, "cycles") / read
+    cycles = whole_cycles(window, read, prefix)
+    ripple_cycles = whole_cycles(window, ripple, prefix)
     quiet = read_table(folder / f"{prefix}_quiet.txt")
     tone = read_table(folder / f"{prefix}_in.txt")
-    signal = (tone_difference(tone, quiet, "v(out)", frequency, start, cycles) /
-              tone_difference(tone, quiet, "v(in)", frequency, start, cycles))
+    signal = (tone_difference(tone, quiet, "v(out)", read, start, cycles) /
+              tone_difference(tone, quiet, "v(in)", read, start, cycles))
     emit(f"gain_{label}", abs(signal))
     rejection = {}
     for rail in ("vdd", "vss"):
         file = f"{prefix}_{rail}.txt"
         run = read_table(folder / file)
-        supply = measure.tone(run["time"], column(run, f"v({rail})", file), frequency, start, cycles)
-        leak = tone_difference(run, quiet, "v(out)", frequency, start, cycles) / supply
+        supply = measure.tone(run["time"], column(run, f"v({rail})", file), ripple, start, ripple_cycles)
+        leak = tone_difference(run, quiet, "v(out)", read, start, cycles) / supply
+        if leak == 0:
+            raise measure.MeasureError(f"{file}: no output at {read:g} Hz")
         rejection[rail] = 20 * math.log10(abs(signal) / abs(leak))
         emit(f"psrr_{rail}_{label}_db", rejection[rail])
-    emit("drift_mv", drift(quiet, start, start + cycles / frequency, parameter(params, "t_clock")) * 1e3)
+    emit("drift_mv", drift(quiet, start, start + window, parameter(params, "t_clock")) * 1e3)
     emit(f"psrr_{label}_db", min(rejection.values()))
 
 
@@ -374,6 +384,46 @@ def psrr(folder):
 
 def psrr_hf(folder):
     supply_rejection(folder, "psrr_hf", "1m")
+
+
+def psrr_49k(folder):
+    supply_rejection(folder, "psrr_49k", "49k")
+
+
+def fast_rejection(folder, rail):
+    """Rejection of ripple on one rail with the 5 MHz clock, read against a run with the tone alone.
+
+    Both runs carry the bath tone, which gives the gain. The 10 kHz pole leaves no drift to
+    cancel, so the tone is read from its own run.
+    """
+    prefix = f"psrr_fast_{rail}"
+    params = deck_parameters(folder)
+    ripple, read = parameter(params, "f_ripple"), parameter(params, "f_read")
+    start = parameter(params, "t_measure")
+    window = parameter(params, "cycles") / read
+    cycles = whole_cycles(window, read, prefix)
+    ripple_cycles = whole_cycles(window, ripple, prefix)
+    tone = read_table(folder / f"{prefix}_tone.txt")
+    file = f"{prefix}_ripple.txt"
+    run = read_table(folder / file)
+    t = tone["time"]
+    vin = measure.tone(t, column(tone, "v(in)"), read, start, cycles)
+    signal = measure.tone(t, column(tone, "v(out)"), read, start, cycles) / vin
+    supply = measure.tone(run["time"], column(run, f"v({rail})", file), ripple, start, ripple_cycles)
+    leak = tone_difference(run, tone, "v(out)", read, start, cycles) / supply
+    if leak == 0:
+        raise measure.MeasureError(f"{file}: no output at {read:g} Hz")
+    emit("gain_fast", abs(signal))
+    emit(f"psrr_{rail}_fast_db", 20 * math.log10(abs(signal) / abs(leak)))
+    emit("drift_mv", drift(tone, start, start + window, parameter(params, "t_clock")) * 1e3)
+
+
+def psrr_fast_vdd(folder):
+    fast_rejection(folder, "vdd")
+
+
+def psrr_fast_vss(folder):
+    fast_rejection(folder, "vss")
 
 
 def offset(folder):
@@ -420,6 +470,9 @@ FIGURES = {
     "noise": noise,
     "psrr": psrr,
     "psrr_hf": psrr_hf,
+    "psrr_49k": psrr_49k,
+    "psrr_fast_vdd": psrr_fast_vdd,
+    "psrr_fast_vss": psrr_fast_vss,
     "offset": offset,
 }
 
