@@ -1,0 +1,58 @@
+Eskar-Fastpole baseline step between the readout and fast clocks
+.include $ROOT/netlist/fastpole.spice
+.include $ROOT/benches/fixture.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* TIMING
+* Readout runs from the settled operating point until t_fast, then the 5 MHz clock runs to
+* t_stop. Each level is fitted with its own pole's time constant held, from the readout
+* periods after t_skip and the fast periods after t_fast_skip.
+.param t_skip=20u t_fast=200u t_fast_skip=2u t_stop=230u r_readout=800Meg
+.param tau_slow=1.56m tau_fast=15.5u
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vss vss 0 0
+vdig vdig 0 {vdig}
+vmid mid 0 {vref}
+vbath bath mid 0
+
+* CLOCK
+* 50 kHz until t_fast, then 5 MHz. The change falls in a low half of both clocks, and each
+* pulse train sets breakpoints only while it is in use.
+vck_slow ck_slow 0 pulse(0 {vdig} 10u 1n 1n {10u-1n} 20u {floor(t_fast/20u)})
+vck_fast ck_fast 0 pulse(0 {vdig} {t_fast+100n} 1n 1n 99n 200n)
+bck ckin 0 v = time < {t_fast+50n} ? v(ck_slow) : v(ck_fast)
+xck ckin ck vdig vss driver
+
+* GATE LEVELS
+rsp vdig sp 10k
+rsn sn 0 10k
+ren en 0 10k
+
+* CHANNEL
+xelectrode bath in electrode
+rref mid vref 10k
+xdut in out vref ck sp sn en vdd vss fastpole
+cload out vss 1p
+
+* SETTLED START
+* The operating point is solved with the readout resistor across C2. The source carries no
+* current once the transient has begun.
+bsettle xdut.x out i = (v(xdut.x) - v(out)) / {r_readout} * (time > 0 ? 0 : 1)
+
+* Gear integration moved the fast level by -0.7 to +0.4 mV with the solver's tolerances at tt,
+* since it does not conserve the charge on x across the switch edges. Trapezoidal integration
+* gave levels within 20 uV of each other from reltol 1e-3 to 1e-5.
+.options method=trap reltol=1e-3
+.tran 0.2u {t_stop}
+
+.control
+save out ck
+run
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(out) v(ck)
+.endc
+.end
