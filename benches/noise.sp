@@ -46,10 +46,19 @@ let stim_leak_na = (v(mid) - v(in)) / 200e3 * 1e9
 echo "ix_pa = $&ix_pa"
 echo "in_shift_mv = $&in_shift_mv"
 echo "stim_leak_na = $&stim_leak_na"
+
 noise v(out) vbath dec 20 10 100k
 setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata noise.txt inoise_spectrum
+
+* SECOND SOLVER SET-UP
+* The current into x moves by up to 0.2 pA with the solver's tolerances, so it is read again
+* with abstol and vntol far below their defaults.
+option abstol=1e-16 vntol=1e-9
+op
+let ix_tight_pa = @rsc[i] * 1e12
+echo "ix_tight_pa = $&ix_tight_pa"
 .endc
 .end
