@@ -40,18 +40,18 @@ C {lab_pin.sym} 1020 0 0 0 {name=p24 lab=vbn}
 C {lab_pin.sym} 1060 30 0 1 {name=p25 lab=vss}
 C {lab_pin.sym} 1060 0 0 1 {name=p26 lab=vss}
 T {matches MN1} 1000 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MNC1 l=1u w=130u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MNC1 l=1u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=p27 lab=m3}
 C {lab_pin.sym} -20 220 0 0 {name=p28 lab=vcn}
 C {lab_pin.sym} 20 250 0 1 {name=p29 lab=d1}
-C {lab_pin.sym} 20 220 0 1 {name=p30 lab=vss}
-T {wide for a low Vgs: d1 = vref - 2 Vgs nulls M1 gate current} -40 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=MNC2 l=1u w=130u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 220 0 1 {name=p30 lab=d1}
+T {own p-well on d1, so d1 = vref - 2 Vgs holds at any vref; 7.2u sets the null at ff} -40 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=MNC2 l=1u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 190 0 1 {name=p31 lab=o1}
 C {lab_pin.sym} 240 220 0 0 {name=p32 lab=vcn}
 C {lab_pin.sym} 280 250 0 1 {name=p33 lab=d2}
-C {lab_pin.sym} 280 220 0 1 {name=p34 lab=vss}
-T {matches MNC1} 220 270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 220 0 1 {name=p34 lab=d2}
+T {matches MNC1, own p-well on d2} 220 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 220 0 0 {name=MP3 l=6u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 190 0 1 {name=p35 lab=vdd}
 C {lab_pin.sym} 500 220 0 0 {name=p36 lab=m3}
@@ -104,8 +104,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MF1 l=1u w=14u ng=3 m=1 model=sg1
 C {lab_pin.sym} 20 630 0 1 {name=p67 lab=vdd}
 C {lab_pin.sym} -20 660 0 0 {name=p68 lab=inp}
 C {lab_pin.sym} 20 690 0 1 {name=p69 lab=vcn}
-C {lab_pin.sym} 20 660 0 1 {name=p70 lab=vss}
-T {follower, vcn = vref - Vgs} -40 710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 660 0 1 {name=p70 lab=vcn}
+T {follower in its own p-well, vcn = vref - Vgs} -40 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 660 0 0 {name=MF2 l=10u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 630 0 1 {name=p71 lab=vcn}
 C {lab_pin.sym} 240 660 0 0 {name=p72 lab=vbn}
@@ -160,14 +160,14 @@ C {lab_pin.sym} 1020 880 0 0 {name=p104 lab=vbn}
 C {lab_pin.sym} 1060 910 0 1 {name=p105 lab=vss}
 C {lab_pin.sym} 1060 880 0 1 {name=p106 lab=vss}
 T {eight units (8 uA)} 1000 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=RZ w=0.5e-6 l=82e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=RZ w=0.5e-6 l=98e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1070 0 1 {name=p107 lab=o1}
 C {lab_pin.sym} 0 1130 0 1 {name=p108 lab=z}
-T {42 kOhm, left-half-plane zero near crossover} -40 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 1100 0 0 {name=CC model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
+T {50 kOhm, left-half-plane zero near crossover} -40 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 1100 0 0 {name=CC model=cap_cmim w=25.6e-6 l=25.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1070 0 1 {name=p109 lab=z}
 C {lab_pin.sym} 260 1130 0 1 {name=p110 lab=out}
-T {Miller 1.2 pF, bottom plate on out} 220 1150 0 0 0.2 0.2 {}
+T {Miller 1.0 pF for GBW at slow_cold, bottom plate on out} 220 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 520 1100 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 520 1070 0 1 {name=p111 lab=inn}
 C {lab_pin.sym} 520 1130 0 1 {name=p112 lab=vss}
@@ -200,3 +200,18 @@ C {sg13g2_pr/cap_cpara.sym} 1040 1320 0 0 {name=CW8 model=cparasitic C=10f spice
 C {lab_pin.sym} 1040 1290 0 1 {name=p125 lab=vcn}
 C {lab_pin.sym} 1040 1350 0 1 {name=p126 lab=vss}
 T {wire to the cascode gates} 1000 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 0 1600 0 0 {name=DW1 model=isolbox l=8u w=7u spiceprefix=X}
+C {lab_pin.sym} 0 1540 0 1 {name=p127 lab=d1}
+C {lab_pin.sym} 0 1600 0 1 {name=p128 lab=d1}
+C {lab_pin.sym} 0 1660 0 1 {name=p129 lab=vss}
+T {p-well of MNC1 with its n-well ring on d1: a ring on vdd let the op settle at d1 = -0.86 V} -40 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 260 1600 0 0 {name=DW2 model=isolbox l=8u w=7u spiceprefix=X}
+C {lab_pin.sym} 260 1540 0 1 {name=p130 lab=d2}
+C {lab_pin.sym} 260 1600 0 1 {name=p131 lab=d2}
+C {lab_pin.sym} 260 1660 0 1 {name=p132 lab=vss}
+T {p-well and ring of MNC2 on d2} 220 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 520 1600 0 0 {name=DW3 model=isolbox l=9u w=8u spiceprefix=X}
+C {lab_pin.sym} 520 1540 0 1 {name=p133 lab=vcn}
+C {lab_pin.sym} 520 1600 0 1 {name=p134 lab=vcn}
+C {lab_pin.sym} 520 1660 0 1 {name=p135 lab=vss}
+T {p-well and ring of MF1 on vcn} 480 1690 0 0 0.2 0.2 {}
