@@ -113,18 +113,11 @@ layout_png: $(BUILD)/layout/scnet.gds
 	klayout -zz -r layout/scnet_png.py -rd gds=$< -rd png=doc/scnet_layout.png
 
 # CORNER CROSSINGS
-# The slow corner hot and the fast corner cold, one run of each transistor bench; not part of CI.
-# A missed row is recorded, not fatal: the document lists every figure.
-CROSSING_BENCHES := gain pole_slow pole_fast recovery_fast noise psrr stability startup power
-CROSSINGS := slow_cold:70 fast_hot:0
-
+# Every short bench at the three crossings, then the current into x over the grid of process,
+# supply and temperature; not part of CI. A missed row is recorded, not fatal: the document
+# lists every figure.
 .PHONY: crossings
 
 crossings: deps all
-	@rm -rf $(BUILD)/crossings; mkdir -p $(BUILD)/crossings
-	@for crossing in $(CROSSINGS); do \
-	  corner=$${crossing%%:*}; temp=$${crossing#*:}; \
-	  signoff sim signoff/fastpole.toml $(CROSSING_BENCHES) --samples 0 --corner $$corner --at temp=$$temp \
-	    --out $(BUILD)/crossings/$$corner | tee -a $(BUILD)/crossings/crossings.log; \
-	done
-	python3 -m fastpole.crossings signoff/fastpole.limits.toml $(BUILD)/crossings/crossings.log doc/crossings.rst $(CROSSINGS)
+	@rm -rf $(BUILD)/crossings
+	python3 -m fastpole.crossings $(BUILD)/crossings doc/crossings.rst
