@@ -7,7 +7,7 @@ Eskar-Fastpole baseline step between the readout and fast clocks
 * Readout runs from the settled operating point until t_fast, then the 5 MHz clock runs to
 * t_stop. Each level is fitted with its own pole's time constant held, from the readout
 * periods after t_skip and the fast periods after t_fast_skip.
-.param t_skip=20u t_fast=200u t_fast_skip=2u t_stop=230u r_readout=800Meg
+.param t_skip=20u t_fast=200u t_fast_skip=2u t_stop=220u r_readout=800Meg
 .param tau_slow=1.56m tau_fast=15.5u
 
 * SUPPLIES
@@ -41,10 +41,11 @@ cload out vss 1p
 * current once the transient has begun.
 bsettle xdut.x out i = (v(xdut.x) - v(out)) / {r_readout} * (time > 0 ? 0 : 1)
 
-* Gear integration moved the fast level by -0.7 to +0.4 mV with the solver's tolerances at tt,
-* since it does not conserve the charge on x across the switch edges. Trapezoidal integration
-* gave levels within 20 uV of each other from reltol 1e-3 to 1e-5.
-.options method=trap reltol=1e-3
+* The levels hang on a few aC of charge per clock period on x, which the solver's tolerances
+* move. Gear integration moved the fast level at tt by -0.7 to +0.4 mV, and trapezoidal
+* integration at reltol 1e-4 moved the step by 0.5 mV at fast_hot. At reltol 1e-5 the step
+* agrees within 15 uV with runs at chgtol 1e-16, which cost a third more.
+.options method=trap reltol=1e-5
 .tran 0.2u {t_stop}
 
 .control

@@ -98,3 +98,18 @@ Amplifier noise not white plus 1/f
 
 Leakage into x counted twice in the model
   The model first added the scnet's charge per cycle, as measured at each clock, to the channel's DC current into x. At 50 kHz that charge holds the network's own junction leakage into x (0.38 pA at fast_hot over a 20 us period), which the channel's operating point already includes, and the baseline step read 1.03 mV at fast_hot. The charge per cycle is now split into injection and leakage from its values at the two clocks, and only the injection is added. The step reads 0.72 mV.
+
+Current into x at low supply
+  The noise bench read -1.13 to +4.22 pA over the 27-point grid (abstol 1e-16 A), with 4.21 pA at fast_hot_low and 8 points outside 2 pA. Sweeps of the fold level put the drain-gate voltage that nulls M1's gate current at 0.30 V (ff), 0.38 V (tt) and 0.47 V (ss) at 27 C, the same within 5 mV at each supply. The fold level came from two NMOS Vgs (MF1 and MNC1) whose sources sit 0.2 to 0.5 V above the substrate, and their body effect took 25 to 30 mV off the drain-gate voltage at 1.08 V, which is 3 to 4 pA at ff. MF1, MNC1 and MNC2 now sit in isolated p-wells on their own sources, and the cascodes are 7.2u/1u so that the null sits at ff, where the gate current moves by 110 to 155 pA per volt of drain. The grid reads -1.85 to +1.76 pA at the solver's defaults and -1.76 to +1.83 pA at abstol 1e-16 A (noise bench, scnet extracted). The ends are set by the switches' own leakage into x with S1 held closed (-1.3 pA at ff and 27 C from S1's PMOS gate, +1.4 pA at ss and 70 C from the PMOS junctions), which the null of one law cannot follow, so the aim of 1 pA is not met.
+
+Isolation ring on vdd
+  With the n-well rings of the new isolated p-wells on vdd, the step bench's operating point at fast_hot_low came out with d1 at -0.86 V and the output at a rail, and the transient stayed there, while the noise bench's operating point was right. Removing the kit's p-well to n-well diode (dpwdnw in isolbox) alone brought the right point back. Each ring now sits on its own p-well, so only its junction to the substrate remains, reverse biased by the source voltage.
+
+GBW short at slow_cold with the isolated cascodes
+  The null law put d1 at 0.092 V at slow_cold, where the floor follower had held 0.146 V, and GBW fell to 4.7 MHz. A wider floor follower (1.5u) gave 5.47 MHz but also lifted d1 at tt and 1.08 V and moved the gate current there by 0.2 pA. The Miller capacitor is 1.0 pF and the nulling resistor 50 kOhm instead, which gives 5.43 MHz at slow_cold and a phase margin of 66.5 degrees at fast_hot (70.3 degrees before).
+
+Baseline levels set by the solver
+  The first step deck read the output's mean at 5 MHz as +0.04 mV at tt with Gear integration at reltol 1e-4, +0.44 mV with trtol 30 and -0.72 mV with the protocol deck's set-up (reltol 1e-3, trtol 30), where the protocol deck read a step of 0.51 mV. The levels hang on a few aC of charge per clock period on x. Trapezoidal integration at reltol 1e-4 still moved the step by 0.5 mV at fast_hot, and at 1e-3 by 0.6 mV at ff, 1.32 V, 27 C. The step deck runs trapezoidal at reltol 1e-5, which agrees within 15 uV with runs at chgtol 1e-16.
+
+Second operating point before the noise analysis
+  The noise deck's second operating point, at abstol 1e-16 A, first ran before .noise, and ngspice then had no plot named noise1, so the bench gave no value. The second point now runs after the spectrum is written.

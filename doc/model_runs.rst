@@ -169,3 +169,38 @@ Limits of the model
 * The amplifier is one pole with no slew limit, and its clip levels are hard limits from a DC sweep.
 * The pair's on-resistance and leakage are linear, and the non-overlap time is left out.
 * The injected charge per cycle is the mean of two held networks, which carries no offset that the loop makes around the clock edges.
+
+Input pair well and its vertical PNP
+------------------------------------
+
+The pair's n-well hangs one Vsg below the common source, so the p+ sources are forward biased into the well by 0.39 V at fast_hot_low and 0.45 V at ss, 1.08 V, 70 C. PSP carries that junction's current into the well but not the vertical PNP that the source, the well and the substrate form. We placed the kit's pnpMPA at the pair (emitter on the common source, base on the well, collector on vss, 41 um2 of emitter, the two devices' source areas) in the noise bench's operating point and noise run. These are transistor runs of the schematic with scnet extracted, made by hand outside CI on the amplifier as it now stands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast_hot_low
+     - ss, 1.08 V, 70 C
+   * - Tail current (uA)
+     - 5.87
+     - 4.44
+   * - Pair current, without / with the PNP (uA)
+     - 5.540 / 5.538
+     - 4.243 / 4.231
+   * - Pair bulk current into the well (nA)
+     - 20.1
+     - 60.5 / 58.4
+   * - PNP emitter current (nA)
+     - 2.0
+     - 16.3
+   * - Current into x at the defaults, without / with (pA)
+     - 0.19 / 0.17
+     - 1.69 / 1.69
+   * - Current into x at abstol 1e-16 A, without / with (pA)
+     - 0.24 / 0.20
+     - 1.64 / 1.64
+   * - Input noise, without / with (uV)
+     - 11.87 / 11.87
+     - 11.26 / 11.26
+
+The PNP takes at most 0.3% of the pair's current, the current into x moves by 0.04 pA or less, which is inside the solver's own spread, and the noise does not move in its fourth digit. The PNP's model has no sidewall term, and most of the junction's current is at the gate edge, where it is injected sideways under the channel rather than down into the substrate. No row moves, so the forward bias stays. Lowering it costs gate current instead: in a trial with a well follower eight times wider, which lowers the forward bias, M1's gate current rose to 5.6 to 12 pA at ff.

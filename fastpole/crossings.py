@@ -193,7 +193,7 @@ def run(folder):
     with open(log, "w") as handle:
         for crossing in CROSSINGS:
             config = str(folder / PASSIVES) if crossing.passives else CONFIG
-            command = ["signoff", "sim", config, *BENCHES, "--samples", "0",
+            command = ["signoff", "sim", config, *BENCHES, "-j", str(grid.CORES), "--samples", "0",
                        "--corner", crossing.corner, "--out", str(folder / crossing.name)]
             for key, value in crossing.at.items():
                 command += ["--at", f"{key}={value:g}"]

@@ -16,6 +16,7 @@ TEMPERATURES = (0.0, 27.0, 70.0)
 # ix_pa is read at the solver's defaults, ix_tight_pa at abstol 1e-16 A and vntol 1 nV.
 SETUPS = (("ix_pa", "defaults"), ("ix_tight_pa", "abstol 1e-16 A, vntol 1 nV"))
 LIMIT_PA = 2.0
+CORES = 2
 
 FIGURE_LINE = re.compile(r"^noise (?P<corner>\w+) (?P<where>[^:]*): (?P<figures>.*)$")
 TEMPERATURE = re.compile(r"(?:^| )temp=(?P<temp>[-+0-9.eE]+)(?: |$)")
@@ -76,8 +77,9 @@ def outside(rows, name, limit=LIMIT_PA):
 
 
 def run_point(process, corner, supply, folder):
-    command = ["signoff", "sim", CONFIG, "noise", "--corner", corner, "--samples", "0",
-               "--at", f"vdd={supply:g}", "--at", f"vref={supply / 2:g}", "--at", f"vdig={supply:g}",
+    command = ["signoff", "sim", CONFIG, "noise", "-j", str(CORES), "--corner", corner,
+               "--samples", "0", "--at", f"vdd={supply:g}", "--at", f"vref={supply / 2:g}",
+               "--at", f"vdig={supply:g}",
                "--at", "temp=" + ",".join(f"{temp:g}" for temp in TEMPERATURES),
                "--out", str(folder)]
     result = subprocess.run(command, capture_output=True, text=True)
