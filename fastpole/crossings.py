@@ -4,45 +4,41 @@ import re
 import subprocess
 import sys
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from fastpole import grid
 
 CONFIG = "signoff/fastpole.toml"
 LIMITS = "signoff/fastpole.limits.toml"
-PASSIVES = "passives.toml"
+CROSSING_CONFIG = "crossings.toml"
 BENCHES = ("gain", "pole_slow", "pole_fast", "recovery_fast", "noise", "psrr", "stability",
            "startup", "power", "step")
 
 ROW = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<figure>.+?) "
-                 r"at (?P<where>\w+(?: [\w]+=[-+0-9.eE]+)*)$")
+                 r"at (?P<where>\w+(?: \w+=[-+0-9.eE]+)*)$")
 UNMEASURED = re.compile(r"^row (?P<row>\w+), (?P<status>not measured): (?P<figure>.*?"
-                        r"at (?P<where>\w+(?: [\w]+=[-+0-9.eE]+)*), .*)$")
+                        r"at (?P<where>\w+(?: \w+=[-+0-9.eE]+)*), .*)$")
 
 
 @dataclass(frozen=True)
 class Crossing:
-    name: str
     title: str
     corner: str
-    at: dict = field(default_factory=dict)
-    passives: bool = False
 
 
-# The corners of the lock pair slow devices with slow passives, low supply and cold, and fast
-# devices with fast passives and hot. These runs cross them.
+# The lock's corners pair slow devices with slow passives, low supply and cold, and fast
+# devices with fast passives and hot. The crossings are corners of their own, since the lock
+# cannot change and `signoff sim --at vdig=...` is refused by benches without a digital
+# supply. A configuration in the build folder includes the channel's own and adds them.
 CROSSINGS = (
-    Crossing("slow_cold_high", "Slow and cold at high supply", "slow_cold",
-             {"vdd": 1.32, "vref": 0.66, "vdig": 1.32}),
-    Crossing("fast_hot_low_wcs", "Fast and hot at low supply, slow passives", "ff_wcs", passives=True),
-    Crossing("slow_cold_bcs", "Slow and cold, fast passives", "ss_bcs", passives=True),
+    Crossing("Slow and cold at high supply", "ss_high"),
+    Crossing("Fast and hot at low supply, slow passives", "ff_wcs"),
+    Crossing("Slow and cold, fast passives", "ss_bcs"),
 )
 
-# Extra corners for the passives crossings. The lock's corners cannot be changed, and
-# signoff sim --at sets only supply, temperature and parameters, so a configuration outside
-# signoff/ includes the channel's own and adds these.
-PASSIVE_CORNERS = {
+CROSSING_CORNERS = {
+    "ss_high": {"process": "ss", "vdd": 1.32, "temp": 0, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
     "ff_wcs": {"process": "ff", "vdd": 1.08, "temp": 70, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
     "ss_bcs": {"process": "ss", "vdd": 1.08, "temp": 0, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
 }
@@ -69,9 +65,11 @@ with abstol 1e-16 A and vntol 1 nV. The row input_current holds it within 2 pA.
 """
 
 CROSSING_TEXT = """\
-Every row of each bench is listed as `signoff sim` printed it, misses too. The passives
-crossings use corners that a configuration written into the build folder adds to the
-channel's own (ff_wcs and ss_bcs), since `signoff sim --at` cannot set the passive models.
+Every row of each bench is listed as `signoff sim` printed it, misses too. Each crossing is a
+corner that a configuration written into the build folder adds to the channel's own, since
+the lock's corners cannot change, `signoff sim --at` cannot set the passive models, and a
+bench without a digital supply refuses `--at vdig`. Fast and hot at low supply is itself the
+sign-off corner fast_hot_low, so its crossing here takes slow passives.
 """
 
 
@@ -79,9 +77,9 @@ class CrossingError(ValueError):
     """A crossing log, grid or configuration that is missing or gives no row."""
 
 
-def passives_config():
+def crossing_config():
     lines = [f'include = "{CONFIG}"', ""]
-    for name, corner in PASSIVE_CORNERS.items():
+    for name, corner in CROSSING_CORNERS.items():
         vdd = corner["vdd"]
         lines += ["[[corner]]", f'name = "{name}"']
         lines += [f"{key} = {value!r}".replace("'", '"') for key, value in corner.items()]
@@ -102,15 +100,6 @@ def read_corners(config):
     return {corner["name"]: corner for corner in corners}
 
 
-def parse_where(text):
-    corner, *pairs = text.split()
-    values = {}
-    for pair in pairs:
-        key, _, value = pair.partition("=")
-        values[key] = float(value)
-    return corner, values
-
-
 def read_rows(log):
     log = Path(log)
     if not log.is_file():
@@ -121,7 +110,7 @@ def read_rows(log):
         match = UNMEASURED.match(line) or ROW.match(line)
         if match:
             row = match.groupdict()
-            row["corner"], row["at"] = parse_where(row.pop("where"))
+            row["corner"], *row["at"] = row.pop("where").split()
             rows.append(row)
     if not rows:
         raise CrossingError(f"{log}: no row was printed")
@@ -129,9 +118,7 @@ def read_rows(log):
 
 
 def belongs(row, crossing):
-    if row["corner"] != crossing.corner or set(row["at"]) != set(crossing.at):
-        return False
-    return all(abs(row["at"][key] - value) < 1e-9 for key, value in crossing.at.items())
+    return row["corner"] == crossing.corner and not row["at"]
 
 
 def table(header, lines):
@@ -142,12 +129,9 @@ def table(header, lines):
 
 
 def describe(crossing, corners):
-    corner = dict(corners[crossing.corner])
-    corner.update({key: value for key, value in crossing.at.items() if key in ("vdd", "temp")})
-    passives = corner.get("res", "typical")
-    return (f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, passives {passives}; "
-            f"run as `--corner {crossing.corner}`"
-            + "".join(f" `--at {key}={value:g}`" for key, value in crossing.at.items()))
+    corner = corners[crossing.corner]
+    return (f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, passives "
+            f"{corner.get('res', 'typical')}, corner {crossing.corner}")
 
 
 def grid_section(rows):
@@ -166,8 +150,8 @@ def grid_section(rows):
     return "\n".join(parts) + "\n"
 
 
-def document(limits, passives, log, grid_csv, crossings=CROSSINGS):
-    corners = read_corners(limits) | read_corners(passives)
+def document(limits, extra, log, grid_csv, crossings=CROSSINGS):
+    corners = read_corners(limits) | read_corners(extra)
     rows = read_rows(log)
     parts = [HEADER, grid_section(grid.read_csv(grid_csv)), "Crossings", "---------", "",
              CROSSING_TEXT]
@@ -176,7 +160,7 @@ def document(limits, passives, log, grid_csv, crossings=CROSSINGS):
             raise CrossingError(f"no corner {crossing.corner}")
         mine = [row for row in rows if belongs(row, crossing)]
         if not mine:
-            raise CrossingError(f"{log}: no row of the crossing {crossing.name}")
+            raise CrossingError(f"{log}: no row at {crossing.corner}")
         heading = crossing.title
         lines = [[row["row"], row["figure"], row["status"]] for row in mine]
         parts += [heading, "^" * len(heading), "", describe(crossing, corners) + ".", "",
@@ -188,15 +172,14 @@ def run(folder):
     """Every crossing's benches, one signoff sim each, then the grid; returns the log's path."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / PASSIVES).write_text(passives_config())
+    config = folder / CROSSING_CONFIG
+    config.write_text(crossing_config())
     log = folder / "crossings.log"
     with open(log, "w") as handle:
         for crossing in CROSSINGS:
-            config = str(folder / PASSIVES) if crossing.passives else CONFIG
-            command = ["signoff", "sim", config, *BENCHES, "-j", str(grid.CORES), "--samples", "0",
-                       "--corner", crossing.corner, "--out", str(folder / crossing.name)]
-            for key, value in crossing.at.items():
-                command += ["--at", f"{key}={value:g}"]
+            command = ["signoff", "sim", str(config), *BENCHES, "-j", str(grid.CORES),
+                       "--samples", "0", "--corner", crossing.corner,
+                       "--out", str(folder / crossing.corner)]
             result = subprocess.run(command, capture_output=True, text=True)
             handle.write(result.stdout + result.stderr)
             handle.flush()
@@ -218,7 +201,7 @@ def main(argv):
             print("crossings: the grid did not run", file=sys.stderr)
             return 1
     try:
-        text = document(LIMITS, folder / PASSIVES, log, folder / "grid" / "grid.csv")
+        text = document(LIMITS, folder / CROSSING_CONFIG, log, folder / "grid" / "grid.csv")
     except (CrossingError, grid.GridError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

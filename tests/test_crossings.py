@@ -8,9 +8,9 @@ CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture
-def passives(tmp_path):
-    path = tmp_path / "passives.toml"
-    path.write_text(crossings.passives_config())
+def extra(tmp_path):
+    path = tmp_path / "crossings.toml"
+    path.write_text(crossings.crossing_config())
     return path
 
 
@@ -20,10 +20,10 @@ def test_rows_are_read_with_status_corner_and_point():
                                             "input_current", "pole_ratio_slow", "baseline_step"]
     assert rows[1]["status"] == "missed on the schematic"
     assert rows[1]["figure"] == "15.5 uV (at most 15)"
-    assert rows[1]["corner"] == "slow_cold"
-    assert rows[1]["at"] == {"vdd": 1.32, "vdig": 1.32, "vref": 0.66}
+    assert rows[1]["corner"] == "ss_high" and rows[1]["at"] == []
+    assert rows[2]["at"] == ["temp=70.0"]
     assert rows[4]["figure"] == "-0.72 pA (at least -2, at most 2)"
-    assert rows[4]["corner"] == "ff_wcs" and rows[4]["at"] == {}
+    assert rows[4]["corner"] == "ff_wcs" and rows[4]["at"] == []
 
 
 def test_row_without_value_is_kept_with_its_reason():
@@ -33,21 +33,23 @@ def test_row_without_value_is_kept_with_its_reason():
     assert "Timestep too small" in rows[5]["figure"]
 
 
-def test_sign_off_corner_itself_is_not_its_crossing():
+def test_run_moved_off_the_crossing_is_not_counted():
     rows = crossings.read_rows(CASES / "crossing.log")
     high = crossings.CROSSINGS[0]
     assert [crossings.belongs(row, high) for row in rows[:4]] == [True, True, False, False]
 
 
-def test_passives_config_adds_crossed_corners(passives):
-    corners = crossings.read_corners(passives)
+def test_crossing_config_adds_crossed_corners(extra):
+    corners = crossings.read_corners(extra)
+    assert corners["ss_high"]["process"] == "ss" and corners["ss_high"]["vdd"] == 1.32
+    assert corners["ss_high"]["params"] == {"vref": 0.66, "vdig": 1.32}
     assert corners["ff_wcs"]["process"] == "ff" and corners["ff_wcs"]["res"] == "wcs"
     assert corners["ss_bcs"]["process"] == "ss" and corners["ss_bcs"]["cap"] == "bcs"
     assert corners["ff_wcs"]["params"] == {"vref": 0.54, "vdig": 1.08}
 
 
-def test_document_groups_rows_by_crossing_after_the_grid(passives):
-    text = crossings.document(CASES / "crossing.toml", passives, CASES / "crossing.log",
+def test_document_groups_rows_by_crossing_after_the_grid(extra):
+    text = crossings.document(CASES / "crossing.toml", extra, CASES / "crossing.log",
                               CASES / "grid.csv")
     grid_at = text.index("Current into x over the grid")
     high = text.index("Slow and cold at high supply")
@@ -58,36 +60,36 @@ def test_document_groups_rows_by_crossing_after_the_grid(passives):
     assert low < text.index("-0.72 pA") < cold
     assert text.index("Timestep too small") > cold
     assert "80 deg" not in text
-    assert "ss, 1.32 V, 0 C, passives wcs" in text
+    assert "ss, 1.32 V, 0 C, passives wcs, corner ss_high" in text
 
 
-def test_grid_summary_names_the_furthest_point(passives):
-    text = crossings.document(CASES / "crossing.toml", passives, CASES / "crossing.log",
+def test_grid_summary_names_the_furthest_point(extra):
+    text = crossings.document(CASES / "crossing.toml", extra, CASES / "crossing.log",
                               CASES / "grid.csv")
     assert "ix_tight_pa" in text
     assert "The furthest from zero is -2.10 pA at ss, 1.2 V, 70 C" in text
     assert "with 1 points outside 2 pA" in text
 
 
-def test_crossing_without_rows_fails(passives, tmp_path):
+def test_crossing_without_rows_fails(extra, tmp_path):
     log = tmp_path / "crossings.log"
     log.write_text("row stability, met on the schematic: 66.1 deg (at least 60) at ff_wcs\n")
     with pytest.raises(crossings.CrossingError):
-        crossings.document(CASES / "crossing.toml", passives, log, CASES / "grid.csv")
+        crossings.document(CASES / "crossing.toml", extra, log, CASES / "grid.csv")
 
 
-def test_unknown_corner_fails(passives):
-    unknown = (crossings.Crossing("none", "None", "nocorner"),)
+def test_unknown_corner_fails(extra):
+    unknown = (crossings.Crossing("None", "nocorner"),)
     with pytest.raises(crossings.CrossingError):
-        crossings.document(CASES / "crossing.toml", passives, CASES / "crossing.log",
+        crossings.document(CASES / "crossing.toml", extra, CASES / "crossing.log",
                            CASES / "grid.csv", unknown)
 
 
-def test_missing_log_or_grid_fails(passives, tmp_path):
+def test_missing_log_or_grid_fails(extra, tmp_path):
     with pytest.raises(crossings.CrossingError):
-        crossings.document(CASES / "crossing.toml", passives, tmp_path / "x.log", CASES / "grid.csv")
+        crossings.document(CASES / "crossing.toml", extra, tmp_path / "x.log", CASES / "grid.csv")
     with pytest.raises(crossings.grid.GridError):
-        crossings.document(CASES / "crossing.toml", passives, CASES / "crossing.log",
+        crossings.document(CASES / "crossing.toml", extra, CASES / "crossing.log",
                            tmp_path / "grid.csv")
 
 
