@@ -44,7 +44,9 @@ bsettle xdut.x out i = (v(xdut.x) - v(out)) / {r_readout} * (time > 0 ? 0 : 1)
 
 * A 0.5 us step limit stopped 7 of 10 psrr mismatch samples with 'timestep too small' at
 * clock edges; 0.2 us runs through them.
-.options trtol=30
+* Trapezoidal integration holds the few aC per period on x that set the levels, where Gear
+* at this tolerance moved the 5 MHz level by 0.7 mV, and it takes a third less time.
+.options trtol=30 method=trap
 .tran 0.2u {t_stop}
 
 .control

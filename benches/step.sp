@@ -55,5 +55,6 @@ rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(out) v(ck)
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end
