@@ -44,9 +44,10 @@ bsettle xdut.x out i = (v(xdut.x) - v(out)) / {r_readout} * (time > 0 ? 0 : 1)
 
 * A 0.5 us step limit stopped 7 of 10 psrr mismatch samples with 'timestep too small' at
 * clock edges; 0.2 us runs through them.
-* Trapezoidal integration holds the few aC per period on x that set the levels, where Gear
-* at this tolerance moved the 5 MHz level by 0.7 mV, and it takes a third less time.
-.options trtol=30 method=trap
+* The levels hang on a few aC per period on x. At tt Gear with trtol 30 read them 0.8 and
+* 0.2 mV away from trapezoidal integration at reltol 1e-5, and trapezoidal with trtol 30 read
+* 0.1 and 0.6 mV away. Trapezoidal at the default trtol reads within 0.06 mV.
+.options method=trap
 .tran 0.2u {t_stop}
 
 .control

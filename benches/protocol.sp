@@ -4,9 +4,9 @@ Eskar-Fastpole 200 us stimulation protocol with its fast-mode window
 .include $ROOT/benches/sequencer.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * xtrtol keeps trtol at 30 with the XSPICE instances. ngspice would cut it to 1 otherwise.
-* Gear integration does not hold the charge on x across the switch edges, and moved the fast
-* clock's level by 0.9 mV between reltol 1e-3 and 2e-3. Trapezoidal integration holds it, and
-* takes 9% fewer time points.
+* With Gear the fast clock's level moved by 0.9 mV between reltol 1e-3 and 2e-3. Trapezoidal
+* integration read the step at tt within 0.02 mV of the step deck, which runs at reltol 1e-5,
+* and takes 9% fewer time points.
 .options reltol=1e-3 trtol=30 xtrtol=30 method=trap
 
 * TIMING

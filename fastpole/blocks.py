@@ -4,7 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from fastpole import measure, post
+from fastpole import measure, post, step
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -20,6 +20,11 @@ FIGURES = {
     "pole": (),
 }
 TABLES = {"channel": "noise.txt", "pole": "pole.txt"}
+
+# The baseline step comes from the step bench's own deck, run in a folder of its own under the
+# name that the bench's post-processing reads.
+STEP_DECK = ROOT / "benches" / "step.sp"
+STEP_FOLDER = "step"
 LINE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 FAULT = re.compile(r"\berror\b|failed|timestep too small|aborted", re.IGNORECASE)
 STOPPED = re.compile(r"timestep too small|aborted", re.IGNORECASE)
@@ -54,12 +59,28 @@ def run(name, folder, header, netlist):
 def run_all(folder, header, netlist):
     for name in FIGURES:
         run(name, folder, header, netlist)
+    run_step(folder, header, netlist)
 
 
-# READING THE OUTPUTS
+def run_step(folder, header, netlist):
+    """The step bench's deck with the corner's header and the cells under test."""
+    if not STEP_DECK.is_file():
+        raise measure.MeasureError(f"{STEP_DECK.name}: missing")
+    title, _, body = STEP_DECK.read_text().partition("\n")
+    text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    for key, value in (("$ROOT", ROOT), ("$PDK_ROOT", os.environ.get("PDK_ROOT", ""))):
+        text = text.replace(key, str(value))
+    work = Path(folder) / STEP_FOLDER
+    work.mkdir(exist_ok=True)
+    (work / post.DECK).write_text(text)
+    result = subprocess.run(["ngspice", "-b", post.DECK, "-o", post.LOG], cwd=work,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"step: ngspice exited with status {result.returncode}")
 
-def read_log(path, names):
-    """Figures printed as 'name = number' by a block run that reached its end without an error."""
+
+def check_log(path):
+    """Lines of a block run's log, which must hold no error, failed measure or stopped transient."""
     path = Path(path)
     if not path.is_file():
         raise measure.MeasureError(f"{path.name}: missing")
@@ -69,6 +90,13 @@ def read_log(path, names):
         quiet = line.lstrip().lower().startswith(("warning", "note"))
         if FAULT.search(line) and not (quiet and not STOPPED.search(line)):
             raise measure.MeasureError(f"{path.name}: {line.strip()}")
+    return lines
+
+
+def read_log(path, names):
+    """Figures printed as 'name = number' by a block run that reached its end without an error."""
+    path = Path(path)
+    lines = check_log(path)
     if COMPLETE not in (line.strip() for line in lines):
         raise measure.MeasureError(f"{path.name}: the run stopped before its end")
     printed = {}
@@ -122,11 +150,16 @@ def deck_parameters(name):
     return params
 
 
-def read_all(folder):
+def read_all(folder, corner):
     """Every figure and table that the block runs left in folder."""
     folder = Path(folder)
     figures = {}
     for name, names in FIGURES.items():
         figures.update(read_log(folder / f"{name}.log", names))
+    work = folder / STEP_FOLDER
+    check_log(work / post.LOG)
+    stepped = step.figures(work, corner["vdig"], corner["vref"])
+    figures.update({"step_slow_mv": stepped["slow_mv"], "step_fast_mv": stepped["fast_mv"],
+                    "step_mv": stepped["step_mv"]})
     tables = {name: post.read_table(folder / file) for name, file in TABLES.items()}
     return figures, tables

@@ -52,7 +52,8 @@ class Parameters:
     gbw: float                          # Hz
     clip_low: float                     # V
     clip_high: float                    # V
-    ix: float                           # A into x
+    ix: float                           # A into x at the operating point
+    ix_clocked: float                   # A into x with the clock running, beyond the above
     ron: float                          # Ohm, stimulation PMOS
     leak: float                         # A into in from the pair in readout
     white: float                        # V^2/Hz, amplifier input noise
@@ -70,7 +71,8 @@ PRINTED = {
     "cin_pf": ("c_x", 1e-12), "cs_slow_ff": ("cs_slow", 1e-15), "cs_fast_ff": ("cs_fast", 1e-15),
     "inject_fc": ("inject", 1e-15),
     "gbw_mhz": ("gbw", 1e6), "clip_low_v": ("clip_low", 1.0),
-    "clip_high_v": ("clip_high", 1.0), "ix_pa": ("ix", 1e-12), "ron_kohm": ("ron", 1e3),
+    "clip_high_v": ("clip_high", 1.0), "ix_pa": ("ix", 1e-12),
+    "ix_clocked_pa": ("ix_clocked", 1e-12), "ron_kohm": ("ron", 1e3),
     "leak_na": ("leak", 1e-9),
 }
 
@@ -106,11 +108,14 @@ def scnet_charges(figures):
 
 
 def from_blocks(figures, tables, corner):
+    """Parameters from the block runs. The current into x with the clock running is the
+    operating point's plus the part that makes the model's settled step between the clocks
+    that of the step run."""
     inject, _ = scnet_charges(figures)
     white, flicker, current, _ = noise_fit(post.column(tables["channel"], "frequency"),
                                            post.column(tables["channel"], "inoise_spectrum"), *BAND,
                                            figures["c1_pf"] * 1e-12)
-    return Parameters(
+    parameters = Parameters(
         vdd=corner["vdd"], vdig=corner["vdig"], vref=corner["vref"], temp=corner["temp"],
         c1=figures["c1_pf"] * 1e-12, c2=figures["c2_pf"] * 1e-12,
         c_in=(figures["in_total_pf"] - figures["c1_pf"]) * 1e-12, c_x=figures["cin_pf"] * 1e-12,
@@ -118,8 +123,21 @@ def from_blocks(figures, tables, corner):
         inject=inject,
         a0=10 ** (figures["a0_db"] / 20), gbw=figures["gbw_mhz"] * 1e6,
         clip_low=figures["clip_low_v"], clip_high=figures["clip_high_v"],
-        ix=figures["ix_pa"] * 1e-12, ron=figures["ron_kohm"] * 1e3, leak=figures["leak_na"] * 1e-9,
+        ix=figures["ix_pa"] * 1e-12, ix_clocked=0.0,
+        ron=figures["ron_kohm"] * 1e3, leak=figures["leak_na"] * 1e-9,
         white=white, flicker=flicker, x_noise=current)
+    return dataclasses.replace(parameters, ix_clocked=clocked_current(parameters, figures["step_mv"] * 1e-3))
+
+
+def clocked_current(p, step):
+    """Current into x, added to the operating point's, for which the model's step is step. The
+    settled levels are linear in the current, so one trial gives the sensitivity."""
+    trial = 1e-12
+    base = baseline_step(dataclasses.replace(p, ix_clocked=0.0))
+    moved = baseline_step(dataclasses.replace(p, ix_clocked=trial))
+    if moved == base:
+        raise measure.MeasureError("the model's step does not follow the current into x")
+    return (step - base) / (moved - base) * trial
 
 
 def override(parameters, setting):
@@ -258,7 +276,7 @@ class Channel:
         rate = np.zeros((SIZE, SIZE))
         rate[CC_VOLTAGE] = ((vin - electrode) / R1 - unit(CC_VOLTAGE) / R2) / CC
         rate[IN_CHARGE] = (electrode - vin) / R1 + pair
-        rate[X_CHARGE] = p.ix * unit(ONE)
+        rate[X_CHARGE] = (p.ix + p.ix_clocked) * unit(ONE)
         rate[OUT] = (-p.a0 * vx - unit(OUT)) / (p.a0 / (2 * math.pi * p.gbw))
         rate[AREA] = unit(OUT)
         return rate
@@ -458,6 +476,8 @@ def report(p, figures, tables, trace=None):
         ("inject_fc", p.inject * 1e15), ("scnet_leak_pa", scnet_charges(figures)[1] * 1e12),
         ("a0_db", 20 * math.log10(p.a0)), ("gbw_mhz", p.gbw / 1e6),
         ("clip_low_v", p.clip_low), ("clip_high_v", p.clip_high), ("ix_pa", p.ix * 1e12),
+        ("ix_clocked_pa", p.ix_clocked * 1e12), ("step_transistor_mv", figures["step_mv"]),
+        ("step_op_mv", baseline_step(dataclasses.replace(p, ix_clocked=0.0)) * 1e3),
         ("ron_kohm", p.ron / 1e3), ("leak_na", p.leak * 1e9),
         ("white_nv", math.sqrt(p.white) * 1e9), ("flicker_1hz_nv", math.sqrt(p.flicker) * 1e9),
         ("x_noise_shot_pa", p.x_noise / (2 * ELECTRON) * 1e12),
@@ -518,7 +538,7 @@ def main(argv=None):
             if (folder / "header.spice").resolve() != header.resolve():
                 (folder / "header.spice").write_text(header.read_text())
             blocks.run_all(folder, header, netlist)
-        figures, tables = blocks.read_all(folder)
+        figures, tables = blocks.read_all(folder, corner)
         parameters = from_blocks(figures, tables, corner)
         for setting in arguments.set:
             parameters = override(parameters, setting)

@@ -7,13 +7,14 @@ import pytest
 from scipy.integrate import quad
 
 from fastpole import blocks, measure, model
+from test_step import write_run as write_step_run
 
 CASES = Path(__file__).parent / "cases"
 
 IDEAL = model.Parameters(
     vdd=1.2, vdig=1.2, vref=0.6, temp=27, c1=20e-12, c2=2e-12, c_in=0.0, c_x=0.0, cs_slow=25e-15,
     cs_fast=25e-15, inject=0.0, a0=1e9, gbw=1e12, clip_low=-10.0,
-    clip_high=10.0, ix=0.0, ron=1e3, leak=0.0, white=0.0, flicker=0.0, x_noise=0.0)
+    clip_high=10.0, ix=0.0, ix_clocked=0.0, ron=1e3, leak=0.0, white=0.0, flicker=0.0, x_noise=0.0)
 
 # Close to the figures of the tt block runs
 TYPICAL = dataclasses.replace(
@@ -332,7 +333,7 @@ def test_override_of_a_parameter():
 
 # WHOLE COMMAND ON WRITTEN BLOCK RUNS
 
-def write_block_runs(folder, tau=1.56e-3):
+def write_block_runs(folder, tau=1.56e-3, step_mv=0.5):
     folder.mkdir(exist_ok=True)
     (folder / "header.spice").write_text(".temp 27\n.param vdd=1.2\n.param vref=0.6\n.param vdig=1.2\n")
     values = {"a0_db": 93.8, "gbw_mhz": 6.96, "cin_pf": 0.38, "leak_na": 0.05, "ron_kohm": 0.62,
@@ -350,6 +351,9 @@ def write_block_runs(folder, tau=1.56e-3):
     out = np.where(t > 100e-6, 0.6 - 0.045 * np.exp(-(t - 100e-6) / tau), 0.6)
     np.savetxt(folder / "pole.txt", np.column_stack((t, out, clock)), header="time v(out) v(ck)",
                comments="")
+    (folder / "step").mkdir(exist_ok=True)
+    write_step_run(folder / "step", slow_mv=-1.2, fast_mv=-1.2 + step_mv)
+    (folder / "step" / "run.log").write_text("Accepted timepoints = 9609\nRejected timepoints = 1914\n")
 
 
 def printed(output):
@@ -371,6 +375,29 @@ def test_command_on_block_runs(tmp_path, capsys):
 
     assert model.main(["--reuse", str(tmp_path), "--set", "ratio_fast=1.6e-3"]) == 0
     assert printed(capsys.readouterr().out)["recovery_us"] > figures["recovery_us"] + 20
+
+
+@pytest.mark.parametrize("step_mv", [0.5, -1.5])
+def test_model_takes_the_step_of_the_step_run(tmp_path, capsys, step_mv):
+    write_block_runs(tmp_path, step_mv=step_mv)
+    assert model.main(["--reuse", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["step_transistor_mv"] == pytest.approx(step_mv, abs=3e-3)
+    assert figures["baseline_step_mv"] == pytest.approx(step_mv, abs=3e-3)
+    # 1.14 pA at the operating point raises the fast level over the readout one by about 0.9 mV,
+    # and the clocked part makes up the rest at about 0.78 mV per pA.
+    assert figures["step_op_mv"] == pytest.approx(1.14 * 0.78, rel=0.05)
+    assert figures["ix_clocked_pa"] == pytest.approx((step_mv - figures["step_op_mv"]) / 0.78, rel=0.05)
+
+
+def test_command_fails_without_its_step_run(tmp_path, capsys):
+    write_block_runs(tmp_path)
+    (tmp_path / "step" / "step.txt").unlink()
+    assert model.main(["--reuse", str(tmp_path)]) == 1
+    write_block_runs(tmp_path)
+    (tmp_path / "step" / "run.log").write_text("Error: no such vector v(out)\n")
+    assert model.main(["--reuse", str(tmp_path)]) == 1
+    assert "model:" in capsys.readouterr().err
 
 
 def test_command_fails_on_missing_or_broken_runs(tmp_path, capsys):
