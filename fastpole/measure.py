@@ -180,3 +180,21 @@ def sc_resistor_noise(temp_celsius, resistance, c1, low, high):
         raise MeasureError("resistor noise: values must be positive")
     current = 4.0 * BOLTZMANN * (temp_celsius + 273.15) / resistance
     return math.sqrt(current / (2.0 * math.pi * c1) ** 2 * (1.0 / low - 1.0 / high))
+
+
+def settled_level(ends, means, tau):
+    """Final value of period means that settle as final + a exp(-t/tau), with tau held.
+    Returns the final value and the rms residual of the fit."""
+    ends = np.asarray(ends, dtype=float)
+    means = np.asarray(means, dtype=float)
+    if ends.size < 5 or ends.shape != means.shape:
+        raise MeasureError("settling fit: fewer than five periods")
+    if not (np.all(np.isfinite(ends)) and np.all(np.isfinite(means))):
+        raise MeasureError("settling fit: not a number in the data")
+    if tau <= 0:
+        raise MeasureError("settling fit: time constant must be positive")
+    decay = np.exp(-(ends - ends[0]) / tau)
+    basis = np.column_stack((np.ones_like(decay), decay))
+    coefficients = np.linalg.lstsq(basis, means, rcond=None)[0]
+    residual = means - basis @ coefficients
+    return float(coefficients[0]), float(np.sqrt(np.mean(residual ** 2)))

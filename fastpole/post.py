@@ -346,6 +346,17 @@ def noise(folder):
     emit("vin_rms_uv", math.hypot(circuit, resistor) * 1e6)
 
 
+def rejection_window(folder, prefix):
+    """Deck parameters, ripple and read frequencies, and the measuring window of a rejection deck,
+    which must hold whole cycles of both frequencies."""
+    params = deck_parameters(folder)
+    ripple, read = parameter(params, "f_ripple"), parameter(params, "f_read")
+    start = parameter(params, "t_measure")
+    window = parameter(params, "cycles") / read
+    return (params, ripple, read, start, window, whole_cycles(window, read, prefix),
+            whole_cycles(window, ripple, prefix))
+
+
 def supply_rejection(folder, prefix, label):
     """Input-referred rejection of ripple on vdd and on vss at the deck's f_ripple.
 
@@ -353,12 +364,7 @@ def supply_rejection(folder, prefix, label):
     the clock is folded into the band. Rejection is the ripple's amplitude over the output
     component at f_read, referred to the input by the gain at f_read.
     """
-    params = deck_parameters(folder)
-    ripple, read = parameter(params, "f_ripple"), parameter(params, "f_read")
-    start = parameter(params, "t_measure")
-    window = parameter(params, "cycles") / read
-    cycles = whole_cycles(window, read, prefix)
-    ripple_cycles = whole_cycles(window, ripple, prefix)
+    params, ripple, read, start, window, cycles, ripple_cycles = rejection_window(folder, prefix)
     quiet = read_table(folder / f"{prefix}_quiet.txt")
     tone = read_table(folder / f"{prefix}_in.txt")
     signal = (tone_difference(tone, quiet, "v(out)", read, start, cycles) /
@@ -397,12 +403,7 @@ def fast_rejection(folder, rail):
     cancel, so the tone is read from its own run.
     """
     prefix = f"psrr_fast_{rail}"
-    params = deck_parameters(folder)
-    ripple, read = parameter(params, "f_ripple"), parameter(params, "f_read")
-    start = parameter(params, "t_measure")
-    window = parameter(params, "cycles") / read
-    cycles = whole_cycles(window, read, prefix)
-    ripple_cycles = whole_cycles(window, ripple, prefix)
+    params, ripple, read, start, window, cycles, ripple_cycles = rejection_window(folder, prefix)
     tone = read_table(folder / f"{prefix}_tone.txt")
     file = f"{prefix}_ripple.txt"
     run = read_table(folder / file)
@@ -441,7 +442,7 @@ def offset(folder):
     if means.size < 5:
         raise measure.MeasureError("fewer than five readout periods")
     emit("vos_slow_last_mv", (means[-1] - vref) * 1e3)
-    emit("vos_slow_mv", (settled_level(ends, means, parameter(params, "tau")) - vref) * 1e3)
+    emit("vos_slow_mv", (measure.settled_level(ends, means, parameter(params, "tau"))[0] - vref) * 1e3)
 
     # The 5 MHz clock then settles with its 10 kHz pole, fitted the same way.
     fast = edges[edges >= switch + parameter(params, "t_fast_skip")]
@@ -451,14 +452,7 @@ def offset(folder):
     if ends[-1] < stop - 1e-6:
         raise measure.MeasureError("the fast clock periods stop before the end of the run")
     emit("vos_fast_last_mv", (means[-1] - vref) * 1e3)
-    emit("vos_fast_mv", (settled_level(ends, means, parameter(params, "tau_fast")) - vref) * 1e3)
-
-
-def settled_level(ends, means, tau):
-    """Final level of period means that settle with the time constant tau."""
-    decay = np.exp(-(ends - ends[0]) / tau)
-    final, _ = np.linalg.lstsq(np.column_stack((np.ones_like(decay), decay)), means, rcond=None)[0]
-    return float(final)
+    emit("vos_fast_mv", (measure.settled_level(ends, means, parameter(params, "tau_fast"))[0] - vref) * 1e3)
 
 
 FIGURES = {

@@ -12,24 +12,6 @@ READOUT_PERIOD = 20e-6
 FAST_PERIOD = 200e-9
 
 
-def settled_level(ends, means, tau):
-    """Final value of period means that settle as final + a exp(-t/tau), with tau held.
-    Returns the final value and the rms residual of the fit."""
-    ends = np.asarray(ends, dtype=float)
-    means = np.asarray(means, dtype=float)
-    if ends.size < 5 or ends.shape != means.shape:
-        raise measure.MeasureError("settling fit: fewer than five periods")
-    if not (np.all(np.isfinite(ends)) and np.all(np.isfinite(means))):
-        raise measure.MeasureError("settling fit: not a number in the data")
-    if tau <= 0:
-        raise measure.MeasureError("settling fit: time constant must be positive")
-    decay = np.exp(-(ends - ends[0]) / tau)
-    basis = np.column_stack((np.ones_like(decay), decay))
-    coefficients = np.linalg.lstsq(basis, means, rcond=None)[0]
-    residual = means - basis @ coefficients
-    return float(coefficients[0]), float(np.sqrt(np.mean(residual ** 2)))
-
-
 def whole_periods(edges, period, name):
     """Edges of consecutive whole periods of one clock; fails on a gap or a short period."""
     if edges.size < 6:
@@ -50,7 +32,7 @@ def figures(folder, vdig, vref):
     slow = whole_periods(edges[edges <= switch], READOUT_PERIOD, "readout")
     _, slow_ends, slow_means = measure.period_means(t, vout, slow)
     late = slow_ends >= post.parameter(params, "t_skip")
-    slow_level, slow_residual = settled_level(slow_ends[late], slow_means[late],
+    slow_level, slow_residual = measure.settled_level(slow_ends[late], slow_means[late],
                                               post.parameter(params, "tau_slow"))
 
     # FAST LEVEL
@@ -58,7 +40,7 @@ def figures(folder, vdig, vref):
     fast = whole_periods(fast[fast >= switch + post.parameter(params, "t_fast_skip")],
                          FAST_PERIOD, "fast")
     _, fast_ends, fast_means = measure.period_means(t, vout, fast)
-    fast_level, fast_residual = settled_level(fast_ends, fast_means,
+    fast_level, fast_residual = measure.settled_level(fast_ends, fast_means,
                                               post.parameter(params, "tau_fast"))
 
     return {

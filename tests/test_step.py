@@ -59,11 +59,11 @@ def test_settling_is_taken_out_of_both_levels(tmp_path):
 def test_settled_level_of_a_known_decay():
     ends = np.arange(10) * 20e-6
     means = 2.0 + 0.5 * np.exp(-ends / 1e-3)
-    final, residual = step.settled_level(ends, means, 1e-3)
+    final, residual = measure.settled_level(ends, means, 1e-3)
     assert final == pytest.approx(2.0, abs=1e-9)
     assert residual < 1e-12
     # A time constant twice too long leaves a residue and moves the level.
-    wrong, _ = step.settled_level(ends, means, 2e-3)
+    wrong, _ = measure.settled_level(ends, means, 2e-3)
     assert abs(wrong - 2.0) > 0.2
 
 
@@ -87,6 +87,6 @@ def test_missing_or_garbled_trace_fails(tmp_path):
 
 def test_too_few_periods_fail():
     with pytest.raises(measure.MeasureError):
-        step.settled_level(np.arange(3.0), np.arange(3.0), 1.0)
+        measure.settled_level(np.arange(3.0), np.arange(3.0), 1.0)
     with pytest.raises(measure.MeasureError):
-        step.settled_level(np.arange(6.0), np.arange(6.0), 0.0)
+        measure.settled_level(np.arange(6.0), np.arange(6.0), 0.0)
