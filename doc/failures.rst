@@ -128,3 +128,15 @@ Baseline levels set by the solver
 
 Second operating point before the noise analysis
   The noise deck's second operating point, at abstol 1e-16 A, first ran before .noise, and ngspice then had no plot named noise1, so the bench gave no value. The second point now runs after the spectrum is written.
+
+Protocol judged on sp alone
+  With the sequencer's polarity pin at 1 the protocol's post-processing stopped with "expected one stimulation pulse, found 0", since it looked for the pulse on sp only. The deck now saves sn, and the post-processing takes the one pulse it finds on either device and prints which (pulse_on_sn). `signoff sim signoff/fastpole.toml protocol --corner tt --at polarity=1` recovers at 404.8 us, against 413.4 us for the pulse to VDD.
+
+Runs stopped by their time-outs on a busy machine
+  A sign-off run made while three other simulation jobs shared the machine lost protocol_typical (20 minutes), psrr at fast_hot_low and all ten psrr mismatch samples (8 minutes) to their time-outs, and six of ten offset samples (6 minutes). The time-outs sat at about 1.3 to 1.5 times the runs' own times. Every run now prints its processor time (cpu_seconds), CI's table adds it up, each bench's minutes is at least twice its processor time, and the decks are cheaper: pole_slow starts settled and reads 1.7 ms instead of 4.8 ms, gain reads one 1 kHz cycle, pole_fast and offset run shorter 5 MHz spans, and psrr starts settled. The protocol's cost is guarded by a count, its accepted time points.
+
+Trapezoidal integration at trtol 30 in the pole deck
+  pole_fast at tt read 2.079e-3 with trapezoidal integration at trtol 30, against 2.055e-3 with Gear at the same tolerances and 2.0549e-3 and 2.0551e-3 with Gear and trapezoidal integration at reltol 1e-5 and trtol 7. The deck keeps Gear at trtol 30, which takes 62,000 accepted points against 111,000 at trtol 7 and moves the ratio by 0.02%.
+
+Protocol's fast level at fast_hot_low set by its tolerances
+  The transistor protocol at fast_hot_low read a step of 2.40 mV from the readout baseline to the fast clock's level, where the step deck reads 0.43 mV and the model 0.43 mV. A 200 us copy of the protocol deck at trapezoidal reltol 1e-5 and trtol 7 puts the fast level 0.57 mV above the readout one, and the same copy at the deck's own set-up (reltol 1e-3, trtol 30) 2.39 mV above it, so about 1.8 mV of the figure is the solver's. The tight set-up costs five times as much, which the protocol's 30 minutes cannot hold, so the deck keeps its set-up. At tt the deck reads 0.50 mV against the step deck's 0.48 mV.
