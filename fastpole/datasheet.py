@@ -565,7 +565,7 @@ the window.
                                 |             +-- S1 --+-- S2 -------+
                    stim pair ---+             |        Cs            |
                                               |        |             |
-                                              |       vss            |
+                                              |       vref           |
                                    ota (-) ---+                      +--- ota out
 
    vref --10k-- ota (+)      bias --> ota      sequencer --> ck --> clkgen --> S1, S2
@@ -579,10 +579,12 @@ The channel is the subcircuit ``fastpole`` in netlist/fastpole.spice.
 
 {channel}
 
-Each of sp and sn passes two inverters on the channel's own vdd and vss before it reaches its
-stimulation device. The driver's supply therefore never sets the gate voltage of the
-stimulation pair, which would turn supply ripple into input current through the off-state
-leakage.
+The stimulation pair's gates are decoded from en, sp and sn by logic on the channel's own vdd
+and vss. The PMOS conducts only while en is high with sp/sn = 0/0, and the NMOS only while en
+is high with sp/sn = 1/1, so the two never conduct together, and a digital side that is
+unpowered or not yet reset (every input at 0 V) stimulates nothing. The driver's supply never
+sets the gate voltage of the pair, which would turn supply ripple into input current through
+the off-state leakage.
 
 The sequencer is the module ``sequencer`` in rtl/sequencer.sv.
 
@@ -596,6 +598,7 @@ CHANNEL_PINS = [
     ("ck", "digital in", "Switched-capacitor clock, 50 kHz in readout and 5 MHz in the window"),
     ("sp", "digital in", "Stimulation PMOS to vdd, active low"),
     ("sn", "digital in", "Stimulation NMOS to vss, active high"),
+    ("en", "digital in", "Stimulation enable, active high; both devices stay off while it is low"),
     ("vdd", "supply", "1.08 V to 1.32 V"),
     ("vss", "supply", "Ground"),
 ]
@@ -613,6 +616,7 @@ SEQUENCER_PORTS = [
     ("sp, sn", "out", "Stimulation gates to the channel"),
     ("fast", "out", "High while the window is open"),
     ("busy", "out", "High while a sequence runs"),
+    ("en", "out", "Stimulation enable, high from the start of a sequence until one cycle after the pulse"),
 ]
 
 OPERATION = """\
@@ -623,11 +627,12 @@ In readout the sequencer divides the master clock by 100, so ck runs at 50 kHz w
 duty cycle, and holds sp high and sn low. The electrode is then read through C1 with the
 100 Hz pole.
 
-The stimulation pair is set by sp and sn as below.
+With en high the stimulation pair is set by sp and sn as below. With en low both devices are
+off whatever sp and sn do.
 
 {codes}
 
-The sequencer never issues the code 0/1.
+The sequencer never issues the code 0/1, and it holds en low at and after reset.
 
 Fast-mode window
 ~~~~~~~~~~~~~~~~
@@ -654,7 +659,7 @@ STIMULATION_CODES = [
     ("1", "0", "Readout, both devices off"),
     ("0", "0", "Electrode driven to vdd"),
     ("1", "1", "Electrode driven to ground"),
-    ("0", "1", "Never driven, since both devices would short vdd to vss through the electrode node"),
+    ("0", "1", "Both devices off; the interlock keeps them from shorting vdd to vss"),
 ]
 
 WINDOW_TIMING = [
