@@ -19,9 +19,11 @@ vbath bath mid 0
 
 * CLOCK
 * 50 kHz until t_fast, then 5 MHz. The change falls in a low half of both clocks, and each
-* pulse train sets breakpoints only while it is in use.
-vck_slow ck_slow 0 pulse(0 {vdig} 10u 1n 1n {10u-1n} 20u {floor(t_fast/20u)})
-vck_fast ck_fast 0 pulse(0 {vdig} {t_fast+100n} 1n 1n 99n 200n)
+* pulse train sets breakpoints only while it is in use. The edges take 2 ns, since with 1 ns
+* the run at slow_cold stopped 10 us into the fast clock with 'timestep too small' in a deep
+* n-well diode of the amplifier's isolated p-wells.
+vck_slow ck_slow 0 pulse(0 {vdig} 10u 2n 2n {10u-2n} 20u {floor(t_fast/20u)})
+vck_fast ck_fast 0 pulse(0 {vdig} {t_fast+100n} 2n 2n 98n 200n)
 bck ckin 0 v = time < {t_fast+50n} ? v(ck_slow) : v(ck_fast)
 xck ckin ck vdig vss driver
 
