@@ -95,7 +95,8 @@ def run_outcome(folder, bench, rows, timed_out_benches):
     """(seconds, processor seconds, status) of one run folder. The log is created when the run
     takes its core."""
     corner, sampled = folder.name.split("_sample_")[0], "_sample_" in folder.name
-    deck = (folder / "run.log").is_file()
+    # A command's own files may hold a run.log of its own, so command.log decides.
+    deck = not (folder / "command.log").is_file()
     log = folder / ("run.log" if deck else "command.log")
     if not log.is_file():
         return math.nan, math.nan, "not started"
@@ -133,19 +134,23 @@ def timed_out_benches(report):
 
 def runtimes(config, out):
     """Rows of (bench, run, seconds, processor seconds, status) for every run folder of a
-    sign-off's spec check."""
+    sign-off's spec check and of its faults, whose runs are named FAULT/CORNER."""
     benches, rows = load_config(config)
     out = Path(out)
     folder = out / "spec"
     if not folder.is_dir():
         raise RuntimeTableError(f"no run folders under {folder}")
     stopped = timed_out_benches(out / "report.json")
+    runs = [(run, run.name) for run in sorted(path for path in folder.glob("*/*") if path.is_dir())]
+    for fault in sorted(path for path in (out / "faults").glob("*") if path.is_dir()):
+        runs += [(run, f"{fault.name}/{run.name}")
+                 for run in sorted(path for path in (fault / "run" / "spec").glob("*/*") if path.is_dir())]
     table = []
-    for run in sorted(path for path in folder.glob("*/*") if path.is_dir()):
+    for run, name in runs:
         bench = benches.get(run.parent.name)
         if bench is None:
             raise RuntimeTableError(f"{run}: no bench {run.parent.name} in {config}")
-        table.append((bench["name"], run.name, *run_outcome(run, bench, rows, stopped)))
+        table.append((bench["name"], name, *run_outcome(run, bench, rows, stopped)))
     if not table:
         raise RuntimeTableError(f"no run folders under {folder}")
     return table
@@ -160,10 +165,10 @@ def main(argv):
     except (RuntimeTableError, OSError) as error:
         print(f"runtimes: {error}", file=sys.stderr)
         return 1
-    print(f"{'bench':16} {'run':24} {'seconds':>8} {'cpu':>8}  status")
+    print(f"{'bench':16} {'run':32} {'seconds':>8} {'cpu':>8}  status")
     slowest_first = sorted(table, key=lambda row: -row[2] if math.isfinite(row[2]) else math.inf)
     for bench, run, seconds, cpu, status in slowest_first:
-        print(f"{bench:16} {run:24} {seconds:8.0f} {cpu:8.0f}  {status}")
+        print(f"{bench:16} {run:32} {seconds:8.0f} {cpu:8.0f}  {status}")
 
     print(f"\n{'bench':16} {'runs':>5} {'cpu':>8}")
     totals = {}

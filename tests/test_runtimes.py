@@ -175,6 +175,26 @@ def test_processor_time_is_read_and_added_up(project, capsys):
     assert total and total[0].split()[1:3] == ["2", "140"]
 
 
+def test_command_log_is_read_beside_a_run_log_of_the_command(project):
+    config, out = project
+    folder = make_run(out, "model", "tt", "recovery_us = 415\ncpu_seconds = 163.9\n", 170, log="command.log")
+    (folder / "run.log").write_text("a log the command wrote itself\n")
+    rows = {(bench, run): (cpu, status) for bench, run, _, cpu, status in runtimes.runtimes(config, out)}
+    assert rows[("model", "tt")] == (pytest.approx(163.9), "ok")
+
+
+def test_fault_runs_are_listed_and_counted(project, capsys):
+    config, out = project
+    make_run(out, "gain", "tt", "gain_1k = -9.94" + CLOSED.replace("12.5", "40.0"), 45)
+    fault = out / "faults" / "slow_clock" / "run"
+    make_run(fault, "gain", "fast_hot", "gain_1k = -3.1" + CLOSED.replace("12.5", "30.0"), 35)
+    rows = {(bench, run): cpu for bench, run, _, cpu, _ in runtimes.runtimes(config, out)}
+    assert rows == {("gain", "tt"): pytest.approx(40.0), ("gain", "slow_clock/fast_hot"): pytest.approx(30.0)}
+    assert runtimes.main(["runtimes", str(config), str(out)]) == 0
+    total = [line for line in capsys.readouterr().out.splitlines() if line.startswith("total")][0]
+    assert total.split()[1:3] == ["2", "70"]
+
+
 def test_finished_run_without_processor_time_fails(project, capsys):
     config, out = project
     make_run(out, "gain", "tt", "gain_1k = -9.94" + CLOSED.replace("cpu_seconds = 12.5\n", ""), 5)
