@@ -37,7 +37,10 @@ cload out vss 1p
 * noiseless here, and its noise is added from 4kT/R in the post-processing.
 rsc xdut.x out {r_readout} noisy=0
 
-.options sparse
+* At reltol 1e-4 the operating point at tt, 1.08 V, 0 C did not converge by any of ngspice's
+* aids, and at 1e-3 it does. The current into x moves by up to 0.07 pA between the two at the
+* sign-off corners, inside the spread that the second set-up below shows.
+.options sparse reltol=1e-3
 .control
 op
 let ix_pa = @rsc[i] * 1e12

@@ -100,3 +100,52 @@ Review of the first cut
      - serious
      - stim drives each gate through two inverters on the channel's own vdd and vss.
      - psrr with sp held from vdig: vdd 61.1 dB at fast_hot, against 34.9 dB with the first cut's stim.
+
+Review of the closed channel
+----------------------------
+
+The channel with scnet drawn, the model, the sequencer's flow and the datasheet were reviewed again, with operating points over the grid of process, supply and temperature and one-change reruns of the start-up, stimulation and supply-rejection decks. The fourth sign-off corner fast_hot_low (ff, 1.08 V, 70 C) came from this review. Unless stated, the figures below come from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Fix
+     - Run and result
+   * - R18. The main figure failed inside the specified range: at ff, 1.08 V, 70 C the current into x was 4.2 pA, and the model recovered at 960 us.
+     - serious
+     - The amplifier's fold devices sit in isolated p-wells on their own sources, so the drain-gate voltage that nulls the pair's gate current no longer loses the body effect at low supply. A step bench reads the baseline step with the clock running, and the model takes the part of the step that the operating point does not show from a run of that deck.
+     - input_current: 0.15, 0.55, -0.34 and 0.25 pA at tt, slow_cold, fast_hot and fast_hot_low, and -0.11 to 0.23 pA over 10 samples. The grid (`make crossings`) runs from -1.85 to 1.76 pA at the defaults and -1.76 to 1.83 pA at abstol 1e-16 A, every point inside 2 pA, while the aim of 1 pA is missed at its ends, where the switches' own leakage into x sets the current. baseline_step: 0.48, 0.43, 0.14 and 0.44 mV, and at the grid's three worst points (ff, 1.32 V, 0 C and 27 C, tt, 1.08 V, 70 C) @gridsteps@. recovery_protocol at fast_hot_low: 399.4 us (960 us before). The model at tt, 1.08 V, 70 C recovers at 413.6 us. The transistor protocol at fast_hot_low recovers at 420.6 us, and its step of 2.40 mV is mostly the solver's (doc/failures.rst, "Protocol's fast level at fast_hot_low set by its tolerances").
+   * - R19. The stimulation pair conducted with every digital input at 0 V and could shoot through at sp/sn = 0/1.
+     - serious
+     - stim decodes the new enable en with sp and sn on the channel's own rails, so the PMOS conducts only for en high and 0/0 and the NMOS only for en high and 1/1. The sequencer holds en low at and after reset.
+     - stim_off_current: 0.05, -0.004, 3.25 and 2.98 nA into in at the four corners with every digital input at 0 V (4.35 uA at tt with the earlier cell). stim_shoot_through: at most 0.001 uA above the readout draw at sp/sn = 0/1 (548.5 uA before). The fault stim_interlock fails stim_shoot_through at every corner.
+   * - R20. vss ripple at 51 kHz aliased to 1 kHz at 34.2 dB, since Cs sampled vss every cycle.
+     - serious
+     - Cs's bottom plate is on vref in the schematic and the layout. Rows on ripple at 49 kHz on each rail.
+     - psrr_49k_vss: 49.6, 49.8, 48.8 and 48.9 dB at the four corners (33.9 dB at tt with Cs on vss), psrr_49k_vdd 57.6 dB or more. psrr_1k stays met: 44.3 dB at slow_cold is the lowest, and 46.0 to 47.5 dB over 10 samples.
+   * - R21. The start-up rows could not fail: the reference started on the supply ramp alone.
+     - serious
+     - The start-up deck holds the zero state with a 10 MOhm leak from nb to vss, and the fault bias_no_startup removes MS3.
+     - startup_current: 1.01, 0.77, 1.38 and 1.30 uA, settled before the ramp ends. The fault bias_no_startup holds the cell at 0.8 nA at slow_cold and fails startup_current there. At the other corners MN2's off-current starts the cell without MS3 even with the leak, so the fault is caught at slow_cold only.
+   * - R22. Time-outs sat at the runs' own times, so a busy machine failed CI.
+     - moderate
+     - Every run prints its processor time and CI's table adds it up. Each bench's minutes is at least twice its time, the decks are cheaper, and the protocol's accepted time points are a row of their own (protocol_points, at most 330,000).
+     - CI's table lists every run's processor time: @cpu@ processor minutes for the channel, faults included, with the protocol at 982 s of its 30 minutes and 308,743 accepted points. The whole CI run took @wall@ minutes on 8 cores.
+   * - R23. The protocol bench found the pulse on sp only.
+     - moderate
+     - The deck saves sn, and the post-processing takes the pulse on either device.
+     - protocol at tt: 413.4 us with the pulse to VDD on sp (pulse_on_sn = 0), and 404.8 us with the pulse to ground on sn (`make protocol POLARITY=1`, pulse_on_sn = 1).
+   * - R24. The input pair's well is forward biased, and the vertical PNP that this makes was not simulated.
+     - moderate
+     - The kit's pnpMPA placed at the pair in an operating point (doc/model_runs.rst, "Input pair well and its vertical PNP").
+     - At fast_hot_low and at ss, 1.08 V, 70 C the PNP carries 2.0 and 16.3 nA, at most 0.3% of the pair's current. The current into x moves by 0.04 pA or less and the noise not in its fourth digit, so the forward bias stays.
+   * - R25. C2's two units sat in the array's centre column.
+     - minor
+     - C2's units are in two mirrored columns (3 and 9).
+     - `signoff run signoff/scnet.toml`: DRC 0, LVS match, charge_pole_ratio @charge@ at the four corners, and x_via_missing caught.
+   * - R26. psrr and power were run in readout only, and the digital supply was always vdd.
+     - minor
+     - The power deck also reads the fast window, two benches read supply rejection with the 5 MHz clock, and every bench takes its digital supply from the parameter vdig.
+     - power_fast_uw: 27.9 uW at tt, against 27.1 uW in readout. `make fast_window`: 46.2 dB (vss) and 74.0 dB (vdd) at tt with the 5 MHz clock, outside CI since each rail takes about 22 processor minutes. At fast_hot with `--at vdig=1.08`: psrr_1k 45.37 dB and recovery_fast 23.08 mV.

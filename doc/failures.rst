@@ -140,3 +140,6 @@ Trapezoidal integration at trtol 30 in the pole deck
 
 Protocol's fast level at fast_hot_low set by its tolerances
   The transistor protocol at fast_hot_low read a step of 2.40 mV from the readout baseline to the fast clock's level, where the step deck reads 0.43 mV and the model 0.43 mV. A 200 us copy of the protocol deck at trapezoidal reltol 1e-5 and trtol 7 puts the fast level 0.57 mV above the readout one, and the same copy at the deck's own set-up (reltol 1e-3, trtol 30) 2.39 mV above it, so about 1.8 mV of the figure is the solver's. The tight set-up costs five times as much, which the protocol's 30 minutes cannot hold, so the deck keeps its set-up. At tt the deck reads 0.50 mV against the step deck's 0.48 mV.
+
+Noise bench's operating point at tt, 1.08 V, 0 C
+  The grid run of `make crossings` stopped at tt, 1.08 V, 0 C, where the noise bench's operating point failed through gmin stepping, source stepping and the transient start at the configuration's reltol of 1e-4, with a singular matrix reported at the Miller node z. Raising the iteration limits or the gmin and source steps did not help. The deck now solves at reltol 1e-3, ngspice's own default, where that point converges (0.46 pA). At the four sign-off corners the current into x moves by 0.01 to 0.07 pA with the change, inside the spread of its second set-up.

@@ -1,7 +1,7 @@
 Model of errors, noise and recovery
 ====================================
 
-The model (``python3 -m fastpole.model``) predicts the channel's gain, low pole, noise and recovery from the 200 us protocol at each corner. It takes every parameter from five short ngspice block runs of the cells that signoff hands to the ``model`` bench, with scnet extracted from its layout, and it judges recovery exactly as the transistor protocol bench does. Every figure in this note comes from the model unless it is called a transistor figure.
+The model (``python3 -m fastpole.model``) predicts the channel's gain, low pole, noise and recovery from the 200 us protocol at each corner. It takes every parameter from six short ngspice block runs of the cells that signoff hands to the ``model`` bench, with scnet extracted from its layout, and it judges recovery exactly as the transistor protocol bench does. Every figure in this note comes from the model unless it is called a transistor figure.
 
 Block runs
 ----------
@@ -29,6 +29,9 @@ The decks are in benches/model and run one after another in the bench's folder, 
    * - pole
      - all five
      - The channel at 50 kHz with a 5 mV step on the bath, its period means fitted from 500 us after the step over 1.7 ms.
+   * - step
+     - all five
+     - The step bench's own deck (benches/step.sp): settled readout at 50 kHz, then the 5 MHz clock, each level fitted with its pole's time constant held. It gives the baseline step between the two clocks with the clock running.
 
 Equations
 ---------
@@ -37,6 +40,7 @@ Equations
 * The low pole is fL = fck Cs/(2 pi C2). Each period the output decays by 1 - Cs/C2, which puts the simulated pole 0.6% above the closed form. At 5 MHz the rise from the loop's bandwidth is the low root of (C2 s + fck Cs)(1 + 1/A) + (C1 + Cx) s/A = 0 with a one-pole A.
 * Input noise from 100 Hz to 10 kHz is the amplifier's density, fitted as white plus 1/f plus a current noise into x referred through C1, with the electrode's 4kT (R1 + R2/(1 + (f/fe)^2)) and the switched-capacitor resistor's 4kT fck Cs referred through C1 added. It is an estimate from .noise.
 * The protocol is simulated period by period. The state holds the voltage on Cc, the charges on in and x, the output and the voltage held on Cs. Each half period is an exact matrix exponential in eight substeps, with the amplifier as one pole at GBW. S1 closing adds Cs and the injected charge to x, S1 opening takes Cs away at v(x), and S2 leaves Cs at the output. The output is held at its clip levels, and charge on in and x is conserved through every switch event and clip. The pair pulls in towards VDD through its on-resistance during the pulse and leaks into in otherwise. The DC current into x is the channel run's, and the scnet's own leakage is taken out of its charge per cycle so it is counted once.
+* The current into x is the channel run's operating point plus a clocked part. The operating point holds S1 closed, while the running clock also leaves the Cs node on out for half of each period and adds the switches' charge at each edge, which the operating point does not show. The clocked part is the current into x that makes the model's settled step, the output at 5 MHz less that at 50 kHz, equal to the step run's. The settled levels are linear in the current, so one trial gives it. The scnet's charge per cycle stays in the model as before, so the clocked part holds only what is left.
 * The run starts in settled readout (the state that repeats itself every 50 kHz period), opens the window, applies the 200 us pulse to VDD 100 us later, closes the window 600 us after the pulse ends and reads out to 3 ms after the pulse. The baseline is the mean of the two readout periods before the window, and recovery is the time after the pulse's end from which every period mean stays within 10 mV of it up to 3 ms.
 
 Results at the corners

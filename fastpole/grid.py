@@ -2,6 +2,7 @@
 
 import csv
 import re
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -16,7 +17,7 @@ TEMPERATURES = (0.0, 27.0, 70.0)
 # ix_pa is read at the solver's defaults, ix_tight_pa at abstol 1e-16 A and vntol 1 nV.
 SETUPS = (("ix_pa", "defaults"), ("ix_tight_pa", "abstol 1e-16 A, vntol 1 nV"))
 LIMIT_PA = 2.0
-CORES = 2
+CORES = max(1, min(8, os.cpu_count() or 1))
 
 FIGURE_LINE = re.compile(r"^noise (?P<corner>\w+) (?P<where>[^:]*): (?P<figures>.*)$")
 TEMPERATURE = re.compile(r"(?:^| )temp=(?P<temp>[-+0-9.eE]+)(?: |$)")
