@@ -64,6 +64,16 @@ passives), supply (vref = vdd/2) and temperature, read at the solver's defaults 
 with abstol 1e-16 A and vntol 1 nV. The row input_current holds it within 2 pA.
 """
 
+STEP_TEXT = """\
+Baseline step at the grid's worst points
+----------------------------------------
+
+The step bench, with the clock running, at the three grid points whose current into x at the
+solver's defaults lies furthest from zero, each at its process's sign-off corner. The row
+baseline_step holds it within 1.6 mV.
+"""
+STEP_POINTS = 3
+
 CROSSING_TEXT = """\
 Every row of each bench is listed as `signoff sim` printed it, misses too. Each crossing is a
 corner that a configuration written into the build folder adds to the channel's own, since
@@ -150,11 +160,43 @@ def grid_section(rows):
     return "\n".join(parts) + "\n"
 
 
+def worst_points(rows, name="ix_pa", count=STEP_POINTS):
+    """The count grid points whose figure lies furthest from zero, furthest first."""
+    if len(rows) < count:
+        raise CrossingError(f"{len(rows)} grid points, fewer than {count}")
+    return sorted(rows, key=lambda row: abs(row[name]), reverse=True)[:count]
+
+
+def point_settings(point):
+    """signoff sim's settings for a grid point: its corner, supply, reference and temperature."""
+    vdd = point["vdd"]
+    return ["--corner", point["corner"], "--at", f"vdd={vdd:g}", "--at", f"vref={vdd / 2:g}",
+            "--at", f"vdig={vdd:g}", "--at", f"temp={point['temp']:g}"]
+
+
+def step_section(rows, points):
+    """The step rows printed at the grid's worst points, each matched to its point."""
+    lines = []
+    for point in points:
+        found = [row for row in rows if row["row"] == "baseline_step"
+                 and row["corner"] == point["corner"] and f"vdd={point['vdd']:g}" in row["at"]
+                 and any(item.startswith("temp=") and float(item[5:]) == point["temp"]
+                         for item in row["at"])]
+        if len(found) != 1:
+            raise CrossingError(f"{len(found)} baseline_step rows at {point['process']}, "
+                                f"{point['vdd']:g} V, {point['temp']:g} C, not one")
+        lines.append([point["process"], f"{point['vdd']:g}", f"{point['temp']:g}",
+                      f"{point['ix_pa']:.2f}", found[0]["figure"], found[0]["status"]])
+    header = ["Process", "vdd (V)", "Temperature (C)", "ix_pa (pA)", "baseline_step", "Status"]
+    return "\n".join([STEP_TEXT, table(header, lines), ""])
+
+
 def document(limits, extra, log, grid_csv, crossings=CROSSINGS):
     corners = read_corners(limits) | read_corners(extra)
     rows = read_rows(log)
-    parts = [HEADER, grid_section(grid.read_csv(grid_csv)), "Crossings", "---------", "",
-             CROSSING_TEXT]
+    points = grid.read_csv(grid_csv)
+    parts = [HEADER, grid_section(points), step_section(rows, worst_points(points)),
+             "Crossings", "---------", "", CROSSING_TEXT]
     for crossing in crossings:
         if crossing.corner not in corners:
             raise CrossingError(f"no corner {crossing.corner}")
@@ -187,6 +229,23 @@ def run(folder):
     return log
 
 
+def run_steps(folder, log):
+    """The step bench at the grid's worst points, one ngspice each, side by side; adds to the log."""
+    folder = Path(folder)
+    points = worst_points(grid.read_csv(folder / "grid" / "grid.csv"))
+    runs = []
+    for index, point in enumerate(points):
+        command = ["signoff", "sim", CONFIG, "step", "-j", "1", "--samples", "0",
+                   *point_settings(point), "--out", str(folder / f"step_{index}")]
+        runs.append(subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                     text=True))
+    with open(log, "a") as handle:
+        for process in runs:
+            output, _ = process.communicate()
+            handle.write(output)
+            print(output, end="")
+
+
 def main(argv):
     """With --document, writes the document from the runs already in BUILD_FOLDER."""
     arguments = [item for item in argv[1:] if item != "--document"]
@@ -199,6 +258,11 @@ def main(argv):
         log = run(folder)
         if grid.main(["grid", str(folder / "grid")]) != 0:
             print("crossings: the grid did not run", file=sys.stderr)
+            return 1
+        try:
+            run_steps(folder, log)
+        except (CrossingError, grid.GridError) as error:
+            print(f"crossings: {error}", file=sys.stderr)
             return 1
     try:
         text = document(LIMITS, folder / CROSSING_CONFIG, log, folder / "grid" / "grid.csv")

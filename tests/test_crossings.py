@@ -5,6 +5,7 @@ import pytest
 from fastpole import crossings
 
 CASES = Path(__file__).parent / "cases"
+STEPS_LOG = CASES / "crossing_steps.log"
 
 
 @pytest.fixture
@@ -49,8 +50,7 @@ def test_crossing_config_adds_crossed_corners(extra):
 
 
 def test_document_groups_rows_by_crossing_after_the_grid(extra):
-    text = crossings.document(CASES / "crossing.toml", extra, CASES / "crossing.log",
-                              CASES / "grid.csv")
+    text = crossings.document(CASES / "crossing.toml", extra, STEPS_LOG, CASES / "grid.csv")
     grid_at = text.index("Current into x over the grid")
     high = text.index("Slow and cold at high supply")
     low = text.index("Fast and hot at low supply, slow passives")
@@ -64,8 +64,7 @@ def test_document_groups_rows_by_crossing_after_the_grid(extra):
 
 
 def test_grid_summary_names_the_furthest_point(extra):
-    text = crossings.document(CASES / "crossing.toml", extra, CASES / "crossing.log",
-                              CASES / "grid.csv")
+    text = crossings.document(CASES / "crossing.toml", extra, STEPS_LOG, CASES / "grid.csv")
     assert "ix_tight_pa" in text
     assert "The furthest from zero is -2.10 pA at ss, 1.2 V, 70 C" in text
     assert "with 1 points outside 2 pA" in text
@@ -81,16 +80,15 @@ def test_crossing_without_rows_fails(extra, tmp_path):
 def test_unknown_corner_fails(extra):
     unknown = (crossings.Crossing("None", "nocorner"),)
     with pytest.raises(crossings.CrossingError):
-        crossings.document(CASES / "crossing.toml", extra, CASES / "crossing.log",
-                           CASES / "grid.csv", unknown)
+        crossings.document(CASES / "crossing.toml", extra, STEPS_LOG, CASES / "grid.csv",
+                           unknown)
 
 
 def test_missing_log_or_grid_fails(extra, tmp_path):
     with pytest.raises(crossings.CrossingError):
         crossings.document(CASES / "crossing.toml", extra, tmp_path / "x.log", CASES / "grid.csv")
     with pytest.raises(crossings.grid.GridError):
-        crossings.document(CASES / "crossing.toml", extra, CASES / "crossing.log",
-                           tmp_path / "grid.csv")
+        crossings.document(CASES / "crossing.toml", extra, STEPS_LOG, tmp_path / "grid.csv")
 
 
 def test_document_mode_without_runs_fails(tmp_path):
@@ -111,3 +109,36 @@ def test_missing_or_garbled_config_fails(tmp_path):
     (tmp_path / "bad.toml").write_text("[[corner]\n")
     with pytest.raises(crossings.CrossingError):
         crossings.read_corners(tmp_path / "bad.toml")
+
+
+def test_worst_points_are_furthest_from_zero_in_either_order():
+    rows = [{"ix_pa": -1.9}, {"ix_pa": 1.72}, {"ix_pa": 0.2}, {"ix_pa": -1.5}]
+    assert [row["ix_pa"] for row in crossings.worst_points(rows)] == [-1.9, 1.72, -1.5]
+    assert [row["ix_pa"] for row in crossings.worst_points(rows[::-1])] == [-1.9, 1.72, -1.5]
+    with pytest.raises(crossings.CrossingError):
+        crossings.worst_points(rows[:2])
+
+
+def test_point_settings_take_half_the_supply_as_reference():
+    point = {"corner": "tt", "vdd": 1.08, "temp": 70.0}
+    assert crossings.point_settings(point) == ["--corner", "tt", "--at", "vdd=1.08", "--at",
+                                               "vref=0.54", "--at", "vdig=1.08", "--at", "temp=70"]
+
+
+def test_steps_are_listed_at_the_worst_points_with_their_status(extra):
+    text = crossings.document(CASES / "crossing.toml", extra, STEPS_LOG, CASES / "grid.csv")
+    section = text[text.index("Baseline step at the grid"):text.index("Crossings\n")]
+    assert section.index("-1.2 mV") < section.index("1.7 mV") < section.index("1.1 mV")
+    assert "missed on the schematic" in section
+    assert "0.3 mV" not in section
+
+
+def test_step_missing_at_a_worst_point_fails(extra, tmp_path):
+    log = tmp_path / "crossings.log"
+    lines = STEPS_LOG.read_text().splitlines()
+    log.write_text("\n".join(line for line in lines if "vdd=1.2 vdig" not in line) + "\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.document(CASES / "crossing.toml", extra, log, CASES / "grid.csv")
+    with pytest.raises(crossings.CrossingError):
+        crossings.document(CASES / "crossing.toml", extra, CASES / "crossing.log",
+                           CASES / "grid.csv")
