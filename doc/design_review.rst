@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design, and the first whole channel was reviewed again once it ran. The tables keep each failing case, its severity, the fix and the run that covers it, with the result. Unless stated, figures come from the CI run of 2026-12-23 on a clean clone (`signoff run signoff/fastpole.toml`, SIGNOFF PASS), with scnet extracted from its layout and the other cells on the schematic.
+The plan was reviewed against the specification before design, and the first whole channel was reviewed again once it ran. The tables keep each failing case, its severity, the fix and the run that covers it, with the result. The first two tables keep the figures of the runs that closed each case, on the design as it then stood, and later changes have moved some of them; the README holds the figures of the last run. The figures of the third table, unless stated, come from the CI run of 2026-12-23 that the README names, on a clean clone (`signoff run signoff/fastpole.toml`, SIGNOFF PASS). In every run scnet is extracted from its layout and the other cells are on the schematic.
 
 Review of the plan
 ------------------
@@ -104,7 +104,7 @@ Review of the first cut
 Review of the closed channel
 ----------------------------
 
-The channel with scnet drawn, the model, the sequencer's flow and the datasheet were reviewed again, with operating points over the grid of process, supply and temperature and one-change reruns of the start-up, stimulation and supply-rejection decks. The fourth sign-off corner fast_hot_low (ff, 1.08 V, 70 C) came from this review. Unless stated, the figures below come from the CI run named in the README.
+The channel with scnet drawn, the model, the sequencer's flow and the datasheet were reviewed again, with operating points over the grid of process, supply and temperature and one-change reruns of the start-up, stimulation and supply-rejection decks. The fourth sign-off corner fast_hot_low (ff, 1.08 V, 70 C) came from this review.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ The channel with scnet drawn, the model, the sequencer's flow and the datasheet 
    * - R18. The main figure failed inside the specified range: at ff, 1.08 V, 70 C the current into x was 4.2 pA, and the model recovered at 960 us.
      - serious
      - The amplifier's fold devices sit in isolated p-wells on their own sources, so the drain-gate voltage that nulls the pair's gate current no longer loses the body effect at low supply. A step bench reads the baseline step with the clock running, and the model takes the part of the step that the operating point does not show from a run of that deck.
-     - input_current: 0.15, 0.55, -0.34 and 0.25 pA at tt, slow_cold, fast_hot and fast_hot_low, and -0.11 to 0.23 pA over 10 samples. The grid (`make crossings`) runs from -1.85 to 1.76 pA at the defaults and -1.76 to 1.83 pA at abstol 1e-16 A, every point inside 2 pA, while the aim of 1 pA is missed at its ends, where the switches' own leakage into x sets the current. baseline_step: 0.48, 0.43, 0.14 and 0.44 mV, and at the grid's three worst points (ff, 1.32 V, 0 C and 27 C, tt, 1.08 V, 70 C) @gridsteps@. recovery_protocol at fast_hot_low: 399.4 us (960 us before). The model at tt, 1.08 V, 70 C recovers at 413.6 us. The transistor protocol at fast_hot_low recovers at 420.6 us, and its step of 2.40 mV is mostly the solver's (doc/failures.rst, "Protocol's fast level at fast_hot_low set by its tolerances").
+     - input_current: 0.08, 0.54, -0.27 and 0.23 pA at tt, slow_cold, fast_hot and fast_hot_low, and -0.12 to 0.22 pA over 10 samples. The grid (`make crossings`, doc/crossings.rst) runs from -1.82 to 1.80 pA under both set-ups, every point inside 2 pA, while the aim of 1 pA is missed at its ends, where the switches' own leakage into x sets the current. baseline_step: 0.48, 0.43, 0.14 and 0.44 mV, and at the grid's three worst points -1.11 mV at ff, 1.32 V, 0 C, 1.30 mV at tt, 1.08 V, 70 C and -0.66 mV at ff, 1.32 V, 27 C (doc/crossings.rst). recovery_protocol at fast_hot_low: 399.4 us (960 us before). The model at tt, 1.08 V, 70 C recovers at 413.6 us. The transistor protocol at fast_hot_low recovers at 420.6 us, and its step of 2.40 mV is mostly the solver's (doc/failures.rst, "Protocol's fast level at fast_hot_low set by its tolerances").
    * - R19. The stimulation pair conducted with every digital input at 0 V and could shoot through at sp/sn = 0/1.
      - serious
      - stim decodes the new enable en with sp and sn on the channel's own rails, so the PMOS conducts only for en high and 0/0 and the NMOS only for en high and 1/1. The sequencer holds en low at and after reset.
@@ -128,11 +128,11 @@ The channel with scnet drawn, the model, the sequencer's flow and the datasheet 
    * - R21. The start-up rows could not fail: the reference started on the supply ramp alone.
      - serious
      - The start-up deck holds the zero state with a 10 MOhm leak from nb to vss, and the fault bias_no_startup removes MS3.
-     - startup_current: 1.01, 0.77, 1.38 and 1.30 uA, settled before the ramp ends. The fault bias_no_startup holds the cell at 0.8 nA at slow_cold and fails startup_current there. At the other corners MN2's off-current starts the cell without MS3 even with the leak, so the fault is caught at slow_cold only.
+     - startup_current: 1.01, 0.77, 1.38 and 1.30 uA, settled before the ramp ends. The fault bias_no_startup holds the cell at 0.83 nA at slow_cold and fails startup_current there. At the other corners MN2's off-current starts the cell without MS3 even with the leak, so the fault is caught at slow_cold only.
    * - R22. Time-outs sat at the runs' own times, so a busy machine failed CI.
      - moderate
      - Every run prints its processor time and CI's table adds it up. Each bench's minutes is at least twice its time, the decks are cheaper, and the protocol's accepted time points are a row of their own (protocol_points, at most 330,000).
-     - CI's table lists every run's processor time: @cpu@ processor minutes for the channel, faults included, with the protocol at 982 s of its 30 minutes and 308,743 accepted points. The whole CI run took @wall@ minutes on 8 cores.
+     - CI's table lists every run's processor time: 147.1 processor minutes for the channel, faults included (129.6 without them), with the protocol at 815 s of its 30 minutes and 308,743 accepted points. The whole CI run took 29.7 minutes on 8 cores.
    * - R23. The protocol bench found the pulse on sp only.
      - moderate
      - The deck saves sn, and the post-processing takes the pulse on either device.
@@ -144,7 +144,7 @@ The channel with scnet drawn, the model, the sequencer's flow and the datasheet 
    * - R25. C2's two units sat in the array's centre column.
      - minor
      - C2's units are in two mirrored columns (3 and 9).
-     - `signoff run signoff/scnet.toml`: DRC 0, LVS match, charge_pole_ratio @charge@ at the four corners, and x_via_missing caught.
+     - `signoff run signoff/scnet.toml`: DRC 0, LVS match, charge_pole_ratio 2.040e-3, 1.984e-3, 2.095e-3 and 2.095e-3 at tt, slow_cold, fast_hot and fast_hot_low, and x_via_missing caught.
    * - R26. psrr and power were run in readout only, and the digital supply was always vdd.
      - minor
      - The power deck also reads the fast window, two benches read supply rejection with the 5 MHz clock, and every bench takes its digital supply from the parameter vdig.

@@ -143,3 +143,6 @@ Protocol's fast level at fast_hot_low set by its tolerances
 
 Noise bench's operating point at tt, 1.08 V, 0 C
   The grid run of `make crossings` stopped at tt, 1.08 V, 0 C, where the noise bench's operating point failed through gmin stepping, source stepping and the transient start at the configuration's reltol of 1e-4, with a singular matrix reported at the Miller node z. Raising the iteration limits or the gmin and source steps did not help. The deck now solves at reltol 1e-3, ngspice's own default, where that point converges (0.46 pA). At the four sign-off corners the current into x moves by 0.01 to 0.07 pA with the change, inside the spread of its second set-up.
+
+Cs MIM fault passed after the amplifier change
+  Once the amplifier's fold devices moved into isolated p-wells, the planted fault scnet_cs_mim, which drew the Cs MIM 3.05 um on a side instead of 3.55 um, no longer failed recovery_protocol at any corner in a sign-off run, so the faults check failed. The lower current into x leaves the model's late peak with more room, and a MIM with 26% less area no longer uses it up. The fault now draws the MIM 2.55 um on a side, a slipped digit as before, and fails the recovery row at every corner (1120 us at tt, 457.8 us at fast_hot_low). The product's MIM is unchanged.

@@ -46,7 +46,7 @@ Equations
 Results at the corners
 ----------------------
 
-Command: ``signoff sim signoff/fastpole.toml model --corner CORNER``, run once at each corner. The bench took 1 min 15 s to 1 min 30 s per corner on one core, most of it in the pole and scnet runs. The fL row comes from the pole block run with a 0.2 us step limit (doc/failures.rst, "Pole deck stalled at a clock edge"), and the other figures did not move with it. Transistor figures are the block runs'.
+Command: ``signoff sim signoff/fastpole.toml model --corner CORNER``, here as run by ``signoff run`` in the CI run of 2026-12-23 on a clean clone (SIGNOFF PASS), once at each corner. The bench took 149 to 155 s of processor time per corner, most of it in the pole, step and scnet runs. Transistor figures are the block runs'.
 
 .. list-table::
    :header-rows: 1
@@ -55,91 +55,116 @@ Command: ``signoff sim signoff/fastpole.toml model --corner CORNER``, run once a
      - tt
      - slow_cold
      - fast_hot
+     - fast_hot_low
    * - recovery_us (at most 450)
-     - 419.2
-     - 411.6
-     - 422.8
+     - 415.0
+     - 408.2
+     - 416.8
+     - 399.4
    * - fl_error_pct (at most 10)
-     - 0.05
-     - 0.25
-     - 0.91
+     - 0.09
+     - 0.29
+     - 0.90
+     - 0.42
    * - fL, model / transistor (Hz)
-     - 102.4 / 102.3
-     - 99.5 / 99.7
-     - 106.0 / 105.0
+     - 102.1 / 102.2
+     - 99.2 / 99.5
+     - 105.7 / 104.8
+     - 105.3 / 104.8
    * - Residue 450 us after the pulse (mV)
-     - 7.63
-     - 7.12
-     - 7.83
+     - 7.25
+     - 6.79
+     - 7.27
+     - 6.26
    * - Late peak after the window closes (mV, at 880 us)
-     - 9.15
-     - 8.40
-     - 9.62
-   * - Baseline step, 5 MHz less 50 kHz (mV)
-     - 0.88
-     - 0.77
-     - 0.72
+     - 8.81
+     - 8.11
+     - 9.13
+     - 7.73
+   * - Current into x at the operating point / clocked part (pA)
+     - 0.149 / 0.478
+     - 0.553 / 0.047
+     - -0.343 / 0.518
+     - 0.247 / 0.279
+   * - Baseline step, 5 MHz less 50 kHz: from the operating point alone / step run and model (mV)
+     - 0.115 / 0.484
+     - 0.400 / 0.433
+     - -0.284 / 0.145
+     - 0.205 / 0.436
    * - Fast ratio, closed form / with the loop
-     - 2.034e-3 / 2.064e-3
-     - 1.979e-3 / 2.017e-3
-     - 2.091e-3 / 2.115e-3
+     - 2.028e-3 / 2.054e-3
+     - 1.974e-3 / 2.010e-3
+     - 2.085e-3 / 2.106e-3
+     - 2.084e-3 / 2.105e-3
    * - Gain, model / channel run at 1 kHz
-     - -9.952 / -9.952
-     - -9.961 / -9.961
-     - -9.941 / -9.941
+     - -9.934 / -9.934
+     - -9.940 / -9.940
+     - -9.921 / -9.921
+     - -9.920 / -9.920
    * - Input noise (uV)
      - 10.39
-     - 9.75
-     - 12.06
+     - 9.83
+     - 12.09
+     - 11.98
 
-The residue at 450 us is not what decides recovery. When the window closes the pole drops to 100 Hz, and the electrode's remaining charge and the baseline step lift the output again to its late peak about 880 us after the pulse. That peak must stay below 10 mV, so the late peak is the margin to watch, and at fast_hot it is 0.38 mV.
+The residue at 450 us is not what decides recovery. When the window closes the pole drops to 100 Hz, and the electrode's remaining charge and the baseline step lift the output again to its late peak about 880 us after the pulse. That peak must stay below 10 mV, so the late peak is the margin to watch, and at fast_hot it is 0.87 mV. The clocked part of the current into x, which the operating point does not show, is 0.05 to 0.52 pA; without it the model would put the step 0.03 to 0.43 mV lower.
+
+At the grid point with the largest step (tt, 1.08 V, 70 C, where the step bench reads 1.30 mV, doc/crossings.rst), the model (``signoff sim signoff/fastpole.toml model --corner tt --at vdd=1.08 --at vref=0.54 --at vdig=1.08 --at temp=70``, run by hand on the commit of the CI run above) recovers at 413.6 us, with a residue of 7.39 mV at 450 us and a late peak of 8.65 mV. Its step run reads 1.30 mV, of which the operating point's 1.82 pA gives 1.41 mV and the clocked part -0.13 pA takes 0.10 mV back.
 
 Against the transistors
 -----------------------
 
-The transistor protocol bench at tt (``signoff sim signoff/fastpole.toml protocol --corner tt``, 14 min 26 s) gives recovery 415.2 us, late peak 8.80 mV and a step of 0.51 mV from the baseline to the fast level before the pulse. The model gives 419.2 us, 9.15 mV and 0.87 mV. The period means of the two runs agree within 0.4 mV from 200 us after the pulse to the window's close and again from 800 us, within 0.75 mV just after the close, and within 0.16 mV from 1.5 ms. The model's trace lies above the transistors' by about the difference of the two steps. The DC levels at the two clocks are where the model is least sure. Its step comes from the channel's DC current into x at the operating point (1.14 pA at tt) and the scnet's charge per cycle, and the transistors' own offsets move by several tenths of a millivolt between decks with different clock sources. The model errs on the side of a late recovery.
+The transistor protocol bench at tt in the same CI run recovers at 413.4 us, with a late peak of 8.60 mV and a step of 0.50 mV from the readout baseline to the fast level before the pulse. The model gives 415.0 us, 8.81 mV and 0.48 mV. Interpolated onto the transistor run's period ends, the model's period means lie above the transistors' by 0.23 mV on average and at most 0.63 mV from 200 us after the pulse to the window's close, by at most 0.24 mV from the close to 1.5 ms, and by at most 0.09 mV from 1.5 ms to 3 ms. The model errs on the side of a late recovery.
 
-The transistor pole_fast bench at fast_hot reads 2.108e-3, against the model's 2.115e-3 with the loop.
+At fast_hot_low the transistor protocol (``make protocol CORNER=fast_hot_low``, outside CI) recovers at 420.6 us with a late peak of 9.15 mV and a step of 2.40 mV, against the model's 399.4 us, 7.73 mV and 0.44 mV. Recovery differs by 5%, but the step by more than the 10% that would call for the model to be mended, so the step was chased first. A 200 us copy of the protocol deck at trapezoidal reltol 1e-5 and trtol 7 puts the fast level 0.57 mV above the readout one, against 2.39 mV at the deck's own set-up (reltol 1e-3, trtol 30), and the step bench reads 0.44 mV there. The difference is the protocol deck's tolerances rather than the model (doc/failures.rst, "Protocol's fast level at fast_hot_low set by its tolerances"), so the model stays as it is, and the transistor figure at that corner is the pessimistic one.
+
+The transistor pole_fast bench at fast_hot reads 2.110e-3, against the model's 2.106e-3 with the loop.
 
 Budget-case runs
 ----------------
 
-These runs take the fast_hot block runs of the bench above and change one parameter with ``--set``. They come from the model.
+These runs take the block runs of the CI run above at fast_hot and fast_hot_low and change one parameter with ``--set`` (``python3 -m fastpole.model --reuse build/signoff/fastpole/spec/model/CORNER --set NAME=VALUE``). They come from the model.
 
 .. list-table::
    :header-rows: 1
 
-   * - Command
-     - Residue at 450 us (mV)
-     - Late peak (mV)
-     - recovery_us
-   * - ``python3 -m fastpole.model --reuse build/sim_model_fast_hot/spec/model/fast_hot``
-     - 7.83
-     - 9.62
-     - 422.8
-   * - same, ``--set ratio_fast=1.9e-3``
-     - 8.70
-     - 9.80
-     - 434.6
-   * - same, ``--set ratio_fast=1.6e-3``
-     - 10.60
-     - 10.19
-     - 960
-   * - same, ``--set ix_pa=2``
-     - 8.76
-     - 10.40
-     - 1000
-   * - same, ``--set ix_pa=-2``
-     - 5.48
-     - 7.67
-     - 399.8
+   * - Setting
+     - fast_hot: residue at 450 us / late peak (mV)
+     - fast_hot: recovery_us
+     - fast_hot_low: residue / late peak (mV)
+     - fast_hot_low: recovery_us
+   * - as run
+     - 7.27 / 9.13
+     - 416.8
+     - 6.26 / 7.73
+     - 399.4
+   * - ``ratio_fast=1.9e-3``
+     - 8.12 / 9.31
+     - 428.4
+     - 6.96 / 7.88
+     - 410.8
+   * - ``ratio_fast=1.6e-3``
+     - 10.03 / 9.71
+     - 450.2
+     - 8.52 / 8.21
+     - 432.8
+   * - ``ix_pa=2``
+     - 9.20 / 10.74
+     - 1060
+     - 7.71 / 8.95
+     - 416.2
+   * - ``ix_pa=-2``
+     - 5.91 / 8.01
+     - 403.8
+     - 4.41 / 6.20
+     - 381.4
 
-``ratio_fast`` sets Cs at 5 MHz for fL/fck = Cs/(2 pi C2), and ``ix_pa`` the DC current into x (0.87 pA from the block run). The forced ratio moves the late peak as well as the residue, because the output holds more of the electrode's step when the window closes. At 1.9e-3, the floor set for the fast ratio in the recovery budget, the late peak leaves 0.2 mV. At 1.6e-3, the floor of the pole rows, the protocol fails at fast_hot both at 450 us and after the window. A current of +2 pA into x, the limit of the input current rows, steps the baseline by 1.65 mV and fails through the late peak, while -2 pA helps. The limits of the pole and input current rows therefore do not hold the protocol by themselves at fast_hot, and the recovery row is the check that does.
+``ratio_fast`` sets Cs at 5 MHz for fL/fck = Cs/(2 pi C2), and ``ix_pa`` the operating point's current into x, with the clocked part left as the step run gave it. The forced ratio moves the late peak as well as the residue, because the output holds more of the electrode's step when the window closes. At 1.6e-3, the floor of the pole rows, the protocol fails at fast_hot by 0.2 us. A current of +2 pA into x, the limit of the input current rows, steps the baseline by 2.08 mV at fast_hot and fails through the late peak, while -2 pA helps. At fast_hot_low both cases pass. The limits of the pole and input current rows therefore do not hold the protocol by themselves at fast_hot, and the recovery row is the check that does.
 
 Planted fault
 -------------
 
-The fault scnet_cs_mim draws the Cs MIM 3.05 um on a side instead of 3.55 um. It was run by hand on a patched copy (``make all``, then the model bench at each corner), not through signoff's faults check.
+The fault scnet_cs_mim draws the Cs MIM 2.55 um on a side instead of 3.55 um. These are the model bench's figures from signoff's faults check in the CI run above, on its patched copy with scnet re-extracted.
 
 .. list-table::
    :header-rows: 1
@@ -147,25 +172,30 @@ The fault scnet_cs_mim draws the Cs MIM 3.05 um on a side instead of 3.55 um. It
    * - Corner
      - Cs at 50 kHz (fF)
      - Fast ratio, closed form
-     - Late peak (mV)
+     - Residue at 450 us / late peak (mV)
      - recovery_us
    * - tt
-     - 20.58 (25.67 without the fault)
-     - 1.63e-3
-     - 10.05
-     - 940
+     - 16.24 (25.65 without the fault)
+     - 1.28e-3
+     - 12.68 / 10.52
+     - 1120
    * - slow_cold
-     - 21.83 (27.43)
-     - 1.57e-3
-     - 9.24
-     - 442.6
+     - 17.06 (27.40)
+     - 1.23e-3
+     - 12.23 / 9.82
+     - 471.4
    * - fast_hot
-     - 19.34 (23.95)
-     - 1.68e-3
-     - 10.57
-     - 1080
+     - 15.41 (23.94)
+     - 1.34e-3
+     - 12.71 / 10.85
+     - 1200
+   * - fast_hot_low
+     - 15.33 (23.84)
+     - 1.34e-3
+     - 10.77 / 9.20
+     - 457.8
 
-The recovery row fails at tt and fast_hot. The pole benches were not run on the fault, and by the model's closed form only slow_cold falls below their floor of 1.6e-3.
+The recovery row fails at every corner. The fault used to draw the MIM 3.05 um on a side, which stopped failing the recovery row at any corner once the amplifier's fold devices moved into isolated p-wells (doc/failures.rst, "Cs MIM fault passed after the amplifier change").
 
 Limits of the model
 -------------------

@@ -95,14 +95,20 @@ def signed_gain(output, source):
 
 # POLE
 
-def fit_decay(times, values, tau_guess):
-    """Fit values = final + step * exp(-(times - times[0]) / tau); returns (tau, final, step)."""
+def finite_series(times, values, what, unit):
+    """Two arrays of one shape, at least five long and finite, or a MeasureError naming what."""
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
     if times.size < 5 or times.shape != values.shape:
-        raise MeasureError("decay fit: fewer than five points")
+        raise MeasureError(f"{what}: fewer than five {unit}")
     if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
-        raise MeasureError("decay fit: not a number in the data")
+        raise MeasureError(f"{what}: not a number in the data")
+    return times, values
+
+
+def fit_decay(times, values, tau_guess):
+    """Fit values = final + step * exp(-(times - times[0]) / tau); returns (tau, final, step)."""
+    times, values = finite_series(times, values, "decay fit", "points")
     origin = times[0]
 
     def model(x, tau, final, step):
@@ -185,12 +191,7 @@ def sc_resistor_noise(temp_celsius, resistance, c1, low, high):
 def settled_level(ends, means, tau):
     """Final value of period means that settle as final + a exp(-t/tau), with tau held.
     Returns the final value and the rms residual of the fit."""
-    ends = np.asarray(ends, dtype=float)
-    means = np.asarray(means, dtype=float)
-    if ends.size < 5 or ends.shape != means.shape:
-        raise MeasureError("settling fit: fewer than five periods")
-    if not (np.all(np.isfinite(ends)) and np.all(np.isfinite(means))):
-        raise MeasureError("settling fit: not a number in the data")
+    ends, means = finite_series(ends, means, "settling fit", "periods")
     if tau <= 0:
         raise MeasureError("settling fit: time constant must be positive")
     decay = np.exp(-(ends - ends[0]) / tau)

@@ -5,8 +5,10 @@ Eskar-Fastpole is the recording front end for one electrode of a microelectrode 
 ```
  bath --[R2 || Cc]--R1-- in --+-- C1 (20 x 1 pF) -- x --+-- C2 (2 x 1 pF) --+-- out --> 1 pF
                               |                         +--S1-- Cs --S2-----+
-                 stim pair ---+                         +-- ota (-)   ota out
- vref --10k-- ota (+)       bias -> ota       sequencer -> ck -> clkgen -> S1, S2
+           stim pair (en) ----+                         |       |
+                                                        |      vref
+ vref --10k-- ota (+)       bias -> ota        ota (-) -+               ota out
+ sequencer -> ck -> clkgen -> S1, S2        sequencer -> sp, sn, en -> stim
 ```
 
 ## Blocks
@@ -17,62 +19,93 @@ Eskar-Fastpole is the recording front end for one electrode of a microelectrode 
 | ota | xschem, folded PMOS-pair first stage, Miller second stage | xschem/ota.sch |
 | scnet | xschem, C1, C2, Cs, S1, S2; drawn by a Magic script | xschem/scnet.sch, layout/scnet.tcl |
 | clkgen | xschem, non-overlapping phases | xschem/clkgen.sch |
-| stim | xschem, stimulation pair, each gate driven by two inverters on the channel's rails | xschem/stim.sch |
+| stim | xschem, stimulation pair with its enable and interlock decoded on the channel's rails | xschem/stim.sch |
 | fastpole | hand-written SPICE channel | netlist/fastpole.spice |
 | sequencer | SystemVerilog, run in ngspice through d_cosim, routed by the stock OpenROAD flow | rtl/sequencer.sv, flow/ |
 
-The input pair keeps its 100u/2u devices for flicker noise. Their gate current is nulled by the folded first stage, whose fold nodes hold the pair's drains where the drain-overlap part cancels the rest, and the pair's well hangs one Vsg below the common source (doc/failures.rst, "Input pair gate current" and the notes after it).
+The channel's pins are `in out vref ck sp sn en vdd vss`. The stimulation PMOS conducts only while en is high with sp/sn = 0/0, and the NMOS only while en is high with sp/sn = 1/1, so the pair never conducts together, and a digital side that is unpowered or not yet reset (every input at 0 V) stimulates nothing. Readout is sp/sn = 1/0. The sequencer drives en high from the start of a sequence until one master cycle after the pulse, and holds it low at and after reset.
 
-scnet is drawn as one common-centroid array of 22 cap_cmim units of 1 pF (20 for C1, 2 for C2, top plates on x) in a ring of 30 dummy units, with S1, S2 and Cs beside it. The cell is 410.5 um by 153 um (62,813 um2). `signoff run signoff/scnet.toml` in the same CI run gives zero DRC errors, an LVS match, and a pole ratio from the charge moved per 5 MHz cycle of 2.041e-3, 1.986e-3 and 2.097e-3 at tt, slow_cold and fast_hot on the extracted cell.
+The input pair keeps its 100u/2u devices for flicker noise. Their gate current is nulled by the folded first stage, whose fold nodes hold the pair's drains where the drain-overlap part cancels the rest. The drain-gate voltage of that null depends on process and temperature but not on supply, so the fold devices sit in isolated p-wells on their own sources, where body effect cannot pull the fold level down at low supply. The pair's well hangs one Vsg below the common source. The Miller capacitor is 1.0 pF with a 50 kOhm nulling resistor (doc/failures.rst, "Input pair gate current", "Current into x at low supply" and the notes between them).
+
+scnet is drawn as one common-centroid array of 22 cap_cmim units of 1 pF (20 for C1, 2 for C2 in the mirrored columns 3 and 9, top plates on x) in a ring of 30 dummy units, with S1, S2 and Cs beside it. Cs's bottom plate is on vref, so the network samples no supply. The cell is 410.5 um by 153 um (62,813 um2). `signoff run signoff/scnet.toml` in the same CI run gives zero DRC errors, an LVS match, and a pole ratio from the charge moved per 5 MHz cycle of 2.040e-3, 1.984e-3, 2.095e-3 and 2.095e-3 at tt, slow_cold, fast_hot and fast_hot_low on the extracted cell.
 
 ![scnet layout](doc/scnet_layout.png)
 
 ## Results
 
-The figures come from the CI run of 2026-12-23 on a clean clone (`signoff run signoff/fastpole.toml`, SIGNOFF PASS), with scnet simulated from its extracted layout and the other cells from their schematics. The margin is the distance from the worst figure to its limit. signoff/pending lists every row still open.
+The figures come from the CI run of 2026-12-23 at 12:53 on a clean clone (`bash .ci/run`, `signoff run signoff/fastpole.toml` SIGNOFF PASS), with scnet simulated from its extracted layout and the other cells from their schematics. The four corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs), fast_hot (ff, 1.32 V, 70 C, bcs) and fast_hot_low (ff, 1.08 V, 70 C, bcs), with vref = vdd/2 and the digital supply vdig = vdd. The margin is the distance from the worst figure to its limit. signoff/pending lists every row still open.
 
-| Row | Limit | tt | slow_cold | fast_hot | Worst margin |
-|---|---|---|---|---|---|
-| gain_1k | -10.3 to -9.7 V/V | -9.951 | -9.953 | -9.943 | 0.24 V/V, fast_hot |
-| gain_10k | within 3 dB of 1 kHz | +0.042 | +0.040 | +0.049 | 2.95 dB, fast_hot |
-| pole_ratio_slow | 1.6e-3 to 2.4e-3 | 2.038e-3 | 1.984e-3 | 2.092e-3 | 0.31e-3, fast_hot |
-| pole_ratio_fast | 1.6e-3 to 2.4e-3 | 2.055e-3 | 2.006e-3 | 2.108e-3 | 0.29e-3, fast_hot |
-| recovery_fast | at most 40 mV | 21.4 | 20.0 | 23.1 | 16.9 mV, fast_hot |
-| protocol_typical | at most 450 us | 415.2 | | | 34.8 us, tt |
-| noise_in | at most 15 uV | 10.38 | 9.81 | 11.95 | 3.05 uV, fast_hot |
-| psrr_1k | at least 40 dB | 45.1 | 44.7 | 44.4 | 4.4 dB, fast_hot |
-| psrr_1k_mismatch | at least 40 dB, 10 samples | 44.9 to 45.7 | | | 4.9 dB |
-| power | at most 40 uW | 27.2 | | | 12.8 uW, tt |
-| stability | at least 60 deg | 75.3 | 79.5 | 70.3 | 10.3 deg, fast_hot |
-| startup_time | at most 100 us | 0 | 0 | 0 | 100 us |
-| startup_current | at least 0.1 uA | 1.02 | 0.78 | 1.39 | 0.68 uA, slow_cold |
-| input_current | -2 to 2 pA | 1.14 | 1.06 | 0.87 | 0.86 pA, tt |
-| input_current_mismatch | -2 to 2 pA, 10 samples | 0.99 to 1.24 | | | 0.76 pA |
+| Row | Limit | tt | slow_cold | fast_hot | fast_hot_low | Worst margin |
+|---|---|---|---|---|---|---|
+| gain_1k | -10.3 to -9.7 V/V | -9.933 | -9.933 | -9.928 | -9.926 | 0.23 V/V, fast_hot_low |
+| gain_10k | within 3 dB of 1 kHz | +0.043 | +0.040 | +0.046 | +0.046 | 2.95 dB, fast_hot_low |
+| pole_ratio_slow | 1.6e-3 to 2.4e-3 | 2.044e-3 | 1.989e-3 | 2.097e-3 | 2.096e-3 | 0.30e-3, fast_hot |
+| pole_ratio_fast | 1.6e-3 to 2.4e-3 | 2.045e-3 | 1.988e-3 | 2.110e-3 | 2.072e-3 | 0.29e-3, fast_hot |
+| recovery_fast | at most 40 mV | 21.6 | 20.1 | 23.4 | 19.3 | 16.6 mV, fast_hot |
+| recovery_protocol (model) | at most 450 us | 415.0 | 408.2 | 416.8 | 399.4 | 33.2 us, fast_hot |
+| protocol_typical | at most 450 us | 413.4 | | | | 36.6 us, tt |
+| noise_in | at most 15 uV | 10.38 | 9.89 | 11.98 | 11.87 | 3.02 uV, fast_hot |
+| psrr_1k | at least 40 dB | 46.6 | 44.3 | 46.0 | 45.4 | 4.3 dB, slow_cold |
+| psrr_1k_mismatch | at least 40 dB, 10 samples | 46.0 to 47.5 | | | | 6.0 dB |
+| power | at most 40 uW | 27.1 | | | | 12.9 uW, tt |
+| stability | at least 60 deg | 71.6 | 77.1 | 65.8 | 66.7 | 5.8 deg, fast_hot |
+| startup_time | at most 100 us | 0 | 0 | 0 | 0 | 100 us |
+| startup_current | at least 0.1 uA | 1.01 | 0.77 | 1.38 | 1.30 | 0.67 uA, slow_cold |
+| model_agreement (fL at 50 kHz) | at most 10% | 0.09 | 0.29 | 0.90 | 0.42 | 9.1%, fast_hot |
 
-The noise figure is an estimate from .noise with the switches held in phase 1, with the 800 MOhm switched-capacitor resistor's 4kT/R added analytically. startup_time is 0 us because the reference current is within 5% of its final value before the 100 us supply ramp ends. The stability bench also prints GBW (6.96, 5.34 and 9.01 MHz) and the loop gain at 1 kHz (55.8, 53.6 and 58.0 dB) at tt, slow_cold and fast_hot.
+The project's own rows, in signoff/fastpole.toml:
 
-The protocol run at tt takes the baseline from settled readout before the window opens (-1.23 mV) and prints a step of 0.51 mV when the clock changes and a late peak of 8.80 mV after the window closes. It takes 344,388 accepted and 40,690 rejected time points and 782 s of ngspice time in the CI run (871 s in `make protocol` on a fresh clone). The whole CI run took 28 minutes on 8 cores.
+| Row | Limit | tt | slow_cold | fast_hot | fast_hot_low | Worst margin |
+|---|---|---|---|---|---|---|
+| input_current (operating point) | -2 to 2 pA | 0.08 | 0.54 | -0.27 | 0.23 | 1.46 pA, slow_cold |
+| input_current_mismatch | -2 to 2 pA, 10 samples | -0.12 to 0.22 | | | | 1.78 pA |
+| baseline_step (clock running) | -1.6 to 1.6 mV | 0.48 | 0.43 | 0.14 | 0.44 | 1.12 mV, tt |
+| stim_off_current (digital side at 0 V) | -10 to 10 nA | 0.05 | -0.004 | 3.25 | 2.98 | 6.75 nA, fast_hot |
+| stim_shoot_through (sp/sn = 0/1) | -1 to 1 uA | -0.001 | 0.000 | 0.000 | 0.001 | 1.0 uA |
+| psrr_49k_vdd (ripple at fck - 1 kHz) | at least 40 dB | 59.2 | 60.9 | 57.6 | 57.9 | 17.6 dB, fast_hot |
+| psrr_49k_vss | at least 40 dB | 49.6 | 49.8 | 48.8 | 48.9 | 8.8 dB, fast_hot |
+| protocol_points | at most 330,000 | 308,743 | | | | 21,257 |
 
-Supply rejection at 1 kHz is set by vss at every corner: vdd reads 73.4, 75.2 and 61.1 dB and vss 45.1, 44.7 and 44.4 dB at tt, slow_cold and fast_hot, with the output's drift over the measuring window under 1 mV. An ac analysis at tt of the noise deck's set-up (switches held in phase 1, 44.3 dB for vss) splits the vss path. The extracted scnet holds 55 fF between x and vss, which injects vss ripple into x, and C2 turns that charge into output. Moving it alone to a quiet ground gives 49.6 dB, moving the OTA's vss alone gives 47.5 dB, and moving Cs's bottom plate alone gives 45.8 dB.
+The noise figure is an estimate from .noise with the switches held in phase 1, with the 800 MOhm switched-capacitor resistor's 4kT/R added analytically. startup_time is 0 us because the reference current is within 5% of its final value before the 100 us supply ramp ends. The start-up deck holds the zero state with a 10 MOhm leak from nb to vss, which the cell without its start-up device cannot leave at slow_cold (doc/failures.rst, "Start-up rows blind to the start-up device"). The stability bench also prints GBW (8.21, 5.43, 10.66 and 10.05 MHz) and the loop gain at 1 kHz (57.2, 53.3, 59.4 and 58.7 dB) at tt, slow_cold, fast_hot and fast_hot_low.
 
-Stretch rows, which gate nothing: the offset at 3 sigma over 10 samples is -2.60 mV at the 50 kHz clock and -1.50 mV at 5 MHz (limit 50 mV), and psrr at 1 MHz is missed at slow_cold with 26.0 dB (vdd ripple) against 30 dB, with 29.5 dB at tt and 32.0 dB at fast_hot.
+The current into x is read from the noise bench's operating point at the solver's defaults. Read again at abstol 1e-16 A and vntol 1 nV it is 0.16, 0.57, -0.33 and 0.20 pA at the four corners. The baseline step is the output's settled mean at 5 MHz less that at 50 kHz, from the step bench with the clock running. The operating point does not give all of it: with the clock running the Cs node also sits on out for half of each period, and at tt the step is 0.48 mV where the operating point's current alone accounts for 0.12 mV. The model takes that clocked part from a run of the step deck (doc/model_runs.rst).
 
-The model (fastpole/model.py, the `model` bench) takes its parameters at each corner from five short block runs of the cells that signoff hands it, with scnet extracted, and simulates the 200 us protocol clock period by clock period. It judges recovery as the protocol bench does. doc/model_runs.rst describes its block runs and equations and records the budget-case runs at fast_hot.
+The protocol run at tt takes the baseline from settled readout before the window opens (-0.43 mV) and prints a step of 0.50 mV when the clock changes and a late peak of 8.60 mV after the window closes. It takes 308,743 accepted and 10,536 rejected time points and 815 s of processor time. With the pulse to ground on sn (`make protocol POLARITY=1`) it recovers at 404.8 us with a late peak of 8.20 mV.
 
-| Row | Limit | tt | slow_cold | fast_hot | Worst margin |
-|---|---|---|---|---|---|
-| recovery_protocol (model) | at most 450 us | 419.2 | 411.6 | 422.8 | 27.2 us, fast_hot |
-| model_agreement (fL at 50 kHz, model against a transistor transient) | at most 10% | 0.05 | 0.25 | 0.91 | 9.1%, fast_hot |
+Supply rejection at 1 kHz is set by vss at every corner: vdd reads 74.8, 73.5, 61.8 and 62.9 dB and vss 46.6, 44.3, 46.0 and 45.4 dB at tt, slow_cold, fast_hot and fast_hot_low. Ripple on vss at 49 kHz, which the clock folds to 1 kHz, read 33.9 dB at tt while Cs's bottom plate sat on vss, and reads 49.6 dB with it on vref.
 
-At tt the model recovers at 419.2 us and the transistor protocol at 415.2 us, with late peaks of 9.15 and 8.80 mV. doc/datasheet.rst draws the two traces together. At fast_hot the model's late peak, 880 us after the pulse, sits 0.38 mV below the 10 mV limit, so it is the margin to watch. Forcing the fast ratio to 1.6e-3 or the current into x to +2 pA there makes the protocol fail (960 us and 1000 us), so the pole and input-current rows do not hold recovery by themselves.
+Stretch rows, which gate nothing: the offset at 3 sigma over 10 samples lies within -1.75 to +0.70 mV at the 50 kHz clock and -1.33 to +1.10 mV at 5 MHz (limit 50 mV), and psrr at 1 MHz is missed at slow_cold with 26.2 dB (vdd ripple) against 30 dB, with 31.9, 33.1 and 32.9 dB at tt, fast_hot and fast_hot_low. doc/attempts/psrr_1m.md records three attempts on it.
 
-The sequencer passes its self-checking Icarus bench (seq_bench: 0 failures in 1,686,972 checks, 0 unknown outputs after reset) and goes through the kit's stock OpenROAD flow (seq_flow) with 0 routing DRC and 0 antenna violations. With a 5% derate its worst setup and hold slack are 19.64 and 0.48 ns at the slow corner and 19.85 and 0.17 ns at the fast corner.
+The model (fastpole/model.py, the `model` bench) takes its parameters at each corner from six short block runs of the cells that signoff hands it, with scnet extracted, and simulates the 200 us protocol clock period by clock period. It judges recovery as the protocol bench does. At tt the model recovers at 415.0 us and the transistor protocol at 413.4 us, with late peaks of 8.81 and 8.60 mV. doc/datasheet.rst draws the two traces together. The model's late peak, 880 us after the pulse, is largest at fast_hot (9.13 mV), so it is the margin to watch.
 
-Four planted faults are [[fault]] entries, each a patch applied to a copy. clkgen_ph1b_input (the ph1b driver fed from the ph1 node, so S1's PMOS conducts in phase 2) fails gain_1k, scnet_cs_mim (the Cs MIM drawn 3.05 um instead of 3.55 um in layout/scnet.tcl) fails recovery_protocol through the model, sequencer_switch_edge (the clock switch gated on the rising edge) fails seq_failures, and x_via_missing in signoff/scnet.toml (the via under x's exit strap missing, which cuts S1 off from x) fails charge_pole_ratio.
+The sequencer passes its self-checking Icarus bench (seq_bench: 0 failures in 2,072,160 checks, 0 unknown outputs after reset) and goes through the kit's stock OpenROAD flow (seq_flow) with 0 routing DRC and 0 antenna violations. With a 5% derate its worst setup and hold slack are 19.64 and 0.47 ns at the slow corner and 19.85 and 0.17 ns at the fast corner.
+
+Six planted faults are [[fault]] entries, each a patch applied to a copy:
+
+| Fault | Slip | Row that catches it |
+|---|---|---|
+| clkgen_ph1b_input | the ph1b driver fed from the ph1 node, so S1's PMOS conducts in phase 2 | gain_1k |
+| scnet_cs_mim | the Cs MIM drawn 2.55 um instead of 3.55 um in layout/scnet.tcl | recovery_protocol, through the model |
+| sequencer_switch_edge | the clock switch gated on the rising edge | seq_failures |
+| stim_interlock | the stimulation gates decoded without the interlock | stim_shoot_through |
+| bias_no_startup | the start-up injection device MS3 left out | startup_current, at slow_cold |
+| x_via_missing (signoff/scnet.toml) | the via under x's exit strap missing, which cuts S1 off from x | charge_pole_ratio |
 
 doc/datasheet.rst is the IP's datasheet, written by `make datasheet RUN=BUILD_DIR` from a CI run's sign-off output.
 
-doc/crossings.rst records every transistor row at the slow corner at 70 C and the fast corner at 0 C, which the sign-off corners leave out. There the current into x reads 2.23 pA at the slow corner at 70 C, outside the project's own 2 pA row, which would step the baseline by 1.8 mV when the clock changes. doc/design_review.rst lists each case of the two design reviews with the run that covers it, and doc/failures.rst keeps each design failure with its cause and fix.
+## Off the sign-off corners
+
+`make crossings` writes doc/crossings.rst. It reads the current into x at every point of the grid of process (ss, tt, ff), supply (1.08, 1.2, 1.32 V) and temperature (0, 27, 70 C) under two solver set-ups, and runs every short bench at three crossings: slow and cold at high supply, and both crossings of passives against transistors. The grid runs from -1.82 to 1.80 pA under both set-ups, with every point inside the 2 pA row, against an aim of 1 pA that its ends miss. The ends come from the switches' own leakage into x, which the amplifier's null cannot follow. Every row is met at the three crossings.
+
+At the grid's three points furthest from zero `make crossings` also runs the step bench: -1.11 mV at ff, 1.32 V, 0 C, 1.30 mV at tt, 1.08 V, 70 C and -0.66 mV at ff, 1.32 V, 27 C, each inside the 1.6 mV row. At the point with the largest step the model recovers at 413.6 us. At fast_hot_low the transistor protocol (`make protocol CORNER=fast_hot_low`) recovers at 420.6 us against the model's 399.4 us. Its step of 2.40 mV is mostly the solver's, since a 200 us copy of the deck at tolerances that cost five times as much reads 0.57 mV there (doc/failures.rst, "Protocol's fast level at fast_hot_low set by its tolerances").
+
+With the digital supply at 1.08 V and the channel at fast_hot (`--at vdig=1.08`), psrr_1k reads 45.37 dB and recovery_fast 23.08 mV. In the fast window the channel draws 27.9 uW at tt (the power bench's power_fast_uw), and `make fast_window` reads supply rejection at 1 kHz with the 5 MHz clock as 46.2 dB (vss) and 74.0 dB (vdd) at tt. That make target takes about 22 processor minutes a rail, so no CI row holds it. The input pair's forward-biased well, with the kit's vertical PNP placed at the pair, moves no row (doc/model_runs.rst, "Input pair well and its vertical PNP").
+
+## CI cost
+
+Every run prints its processor time, and CI's table adds it up by bench. In the CI run above the channel's sign-off took 147.1 processor minutes in all, faults included (129.6 for the rows), and the whole of `bash .ci/run` took 29.7 minutes on 8 cores. The psrr bench with its 10 mismatch samples is the largest share (43.7 minutes), then the model with its fault and the protocol. Each bench's minutes is at least twice its processor time.
+
+doc/design_review.rst lists each case of the three design reviews with the run that covers it, and doc/failures.rst keeps each design failure with its cause and fix.
 
 ## Tools
 
@@ -81,8 +114,9 @@ The project needs the `signoff` command, installed on the machine. Its last line
 ## Commands
 
 - `make all` builds the xschem netlists, the sequencer for d_cosim and the scnet layout (build/layout/scnet.gds).
-- `make protocol` runs the 200 us protocol at tt on transistors, prints its figures and writes build/protocol_tt.png.
-- `make check` runs `signoff run` on each configuration in signoff/ (fastpole.toml for the channel, scnet.toml for the drawn core), prints each run's time, runs the tests with pytest and prints signoff/pending. CI runs it through .ci/run.
-- `make crossings` runs the transistor benches at slow_cold at 70 C and fast_hot at 0 C and writes doc/crossings.rst. It is not part of CI.
+- `make protocol` runs the 200 us protocol on transistors, prints its figures and writes build/protocol_CORNER.png. It runs at tt unless CORNER is given, and POLARITY=1 stimulates to ground on sn.
+- `make check` runs `signoff run` on each configuration in signoff/ (fastpole.toml for the channel, scnet.toml for the drawn core), prints each run's time and processor time, runs the tests with pytest and prints signoff/pending. CI runs it through .ci/run.
+- `make crossings` runs the grid of the current into x, the step bench at the grid's three points furthest from zero and every short bench at the three crossings, and writes doc/crossings.rst. It is not part of CI.
+- `make fast_window` reads supply rejection at 1 kHz with the 5 MHz clock at tt. It is not part of CI.
 - `make seq_bench` and `make seq_flow` run the sequencer's Icarus bench and its routed flow on their own.
 - `make layout_png` redraws doc/scnet_layout.png from the GDS.

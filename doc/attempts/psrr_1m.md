@@ -53,6 +53,10 @@ With 0.8 pF the phase margin is also 57.6 degrees at tt and 52.1 degrees at fast
 
 Why it fell short: 30 dB at slow_cold needs about 7 MHz of GBW there, and with this compensation that GBW costs the stability row (at least 60 degrees) at the fast corners. The trade is the amplifier's to make, for example with a compensation that does not tie o1 to out. No change was kept.
 
+## After the attempts
+
+The amplifier changed later for the current into x at low supply: its fold devices moved into isolated p-wells, and the Miller capacitor became 1.0 pF with a 50 kOhm nulling resistor. In the CI run of 2026-12-23 that the README names, psrr_1m reads 31.9 dB at tt, 26.2 dB at slow_cold (vdd ripple; vss 29.3 dB), 33.1 dB at fast_hot and 32.9 dB at fast_hot_low, with GBW 5.43 MHz at slow_cold. The 1.0 pF trial of Attempt 3 read 28.75 dB there with 6.38 MHz of GBW; with the isolated fold devices the null puts the fold node d1 at 0.092 V at slow_cold, against 0.146 V before, which took GBW down to 4.7 MHz, and the 1.0 pF capacitor brought it back only to 5.43 MHz (doc/failures.rst, "GBW short at slow_cold with the isolated cascodes"). slow_cold stays below 30 dB.
+
 ## Status
 
-psrr_1m stays in signoff/pending as unmet, with its best kept figure of 26.04 dB at slow_cold (vdd). It gates nothing.
+psrr_1m stays in signoff/pending as unmet, with its figure of 26.19 dB at slow_cold (vdd) in the last CI run. It gates nothing.
