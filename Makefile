@@ -123,8 +123,7 @@ layout_png: $(BUILD)/layout/scnet.gds
 # CORNER CROSSINGS
 # Every short bench at the three crossings, then the current into x over the grid of process,
 # supply and temperature, then the step bench at the grid's three points furthest from zero;
-# not part of CI. A missed row is recorded, not fatal: the document
-# lists every figure.
+# not part of CI. A missed row is recorded, not fatal: the document lists every figure.
 .PHONY: crossings
 
 crossings: deps all

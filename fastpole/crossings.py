@@ -160,11 +160,9 @@ def grid_section(rows):
     return "\n".join(parts) + "\n"
 
 
-def worst_points(rows, name="ix_pa", count=STEP_POINTS):
-    """The count grid points whose figure lies furthest from zero, furthest first."""
-    if len(rows) < count:
-        raise CrossingError(f"{len(rows)} grid points, fewer than {count}")
-    return sorted(rows, key=lambda row: abs(row[name]), reverse=True)[:count]
+def worst_points(rows):
+    """The grid points where the step is run: those whose current lies furthest from zero."""
+    return grid.furthest(rows, "ix_pa", STEP_POINTS)
 
 
 def point_settings(point):
@@ -174,14 +172,19 @@ def point_settings(point):
             "--at", f"vdig={vdd:g}", "--at", f"temp={point['temp']:g}"]
 
 
+def at_point(row, point):
+    """Whether a row printed with --at settings was run at the grid point's corner, supply and
+    temperature."""
+    settings = dict(item.split("=", 1) for item in row["at"])
+    return (row["corner"] == point["corner"] and "vdd" in settings and "temp" in settings
+            and float(settings["vdd"]) == point["vdd"] and float(settings["temp"]) == point["temp"])
+
+
 def step_section(rows, points):
     """The step rows printed at the grid's worst points, each matched to its point."""
     lines = []
     for point in points:
-        found = [row for row in rows if row["row"] == "baseline_step"
-                 and row["corner"] == point["corner"] and f"vdd={point['vdd']:g}" in row["at"]
-                 and any(item.startswith("temp=") and float(item[5:]) == point["temp"]
-                         for item in row["at"])]
+        found = [row for row in rows if row["row"] == "baseline_step" and at_point(row, point)]
         if len(found) != 1:
             raise CrossingError(f"{len(found)} baseline_step rows at {point['process']}, "
                                 f"{point['vdd']:g} V, {point['temp']:g} C, not one")

@@ -1,8 +1,8 @@
 """Current into x over the grid of process, supply and temperature, from the noise bench."""
 
 import csv
-import re
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -66,11 +66,16 @@ def grid_rows(process, corner, supply, text):
     return rows
 
 
+def furthest(rows, name, count):
+    """The count rows whose figure lies furthest from zero, furthest first."""
+    if len(rows) < count:
+        raise GridError(f"{len(rows)} grid points, fewer than {count}")
+    return sorted(rows, key=lambda row: abs(row[name]), reverse=True)[:count]
+
+
 def worst(rows, name):
     """The row whose figure lies furthest from zero."""
-    if not rows:
-        raise GridError("no grid point")
-    return max(rows, key=lambda row: abs(row[name]))
+    return furthest(rows, name, 1)[0]
 
 
 def outside(rows, name, limit=LIMIT_PA):

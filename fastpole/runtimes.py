@@ -132,6 +132,10 @@ def timed_out_benches(report):
     return names
 
 
+def folders(parent, pattern):
+    return sorted(path for path in Path(parent).glob(pattern) if path.is_dir())
+
+
 def runtimes(config, out):
     """Rows of (bench, run, seconds, processor seconds, status) for every run folder of a
     sign-off's spec check and of its faults, whose runs are named FAULT/CORNER."""
@@ -141,10 +145,9 @@ def runtimes(config, out):
     if not folder.is_dir():
         raise RuntimeTableError(f"no run folders under {folder}")
     stopped = timed_out_benches(out / "report.json")
-    runs = [(run, run.name) for run in sorted(path for path in folder.glob("*/*") if path.is_dir())]
-    for fault in sorted(path for path in (out / "faults").glob("*") if path.is_dir()):
-        runs += [(run, f"{fault.name}/{run.name}")
-                 for run in sorted(path for path in (fault / "run" / "spec").glob("*/*") if path.is_dir())]
+    runs = [(run, run.name) for run in folders(folder, "*/*")]
+    for fault in folders(out / "faults", "*"):
+        runs += [(run, f"{fault.name}/{run.name}") for run in folders(fault / "run" / "spec", "*/*")]
     table = []
     for run, name in runs:
         bench = benches.get(run.parent.name)

@@ -115,8 +115,9 @@ def test_worst_points_are_furthest_from_zero_in_either_order():
     rows = [{"ix_pa": -1.9}, {"ix_pa": 1.72}, {"ix_pa": 0.2}, {"ix_pa": -1.5}]
     assert [row["ix_pa"] for row in crossings.worst_points(rows)] == [-1.9, 1.72, -1.5]
     assert [row["ix_pa"] for row in crossings.worst_points(rows[::-1])] == [-1.9, 1.72, -1.5]
-    with pytest.raises(crossings.CrossingError):
-        crossings.worst_points(rows[:2])
+    assert crossings.grid.worst(rows, "ix_pa")["ix_pa"] == -1.9
+    with pytest.raises(crossings.grid.GridError):
+        crossings.grid.furthest(rows[:2], "ix_pa", 3)
 
 
 def test_point_settings_take_half_the_supply_as_reference():
@@ -142,3 +143,13 @@ def test_step_missing_at_a_worst_point_fails(extra, tmp_path):
     with pytest.raises(crossings.CrossingError):
         crossings.document(CASES / "crossing.toml", extra, CASES / "crossing.log",
                            CASES / "grid.csv")
+
+
+def test_step_row_matches_its_point_by_corner_supply_and_temperature():
+    point = {"corner": "tt", "vdd": 1.08, "temp": 70.0}
+    row = {"corner": "tt", "at": ["temp=70.0", "vdd=1.08", "vdig=1.08", "vref=0.54"]}
+    assert crossings.at_point(row, point)
+    assert not crossings.at_point(row | {"corner": "fast_hot"}, point)
+    assert not crossings.at_point(row | {"at": ["temp=70.0", "vdd=1.2"]}, point)
+    assert not crossings.at_point(row | {"at": ["temp=27.0", "vdd=1.08"]}, point)
+    assert not crossings.at_point(row | {"at": []}, point)
