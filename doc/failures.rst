@@ -139,10 +139,13 @@ Trapezoidal integration at trtol 30 in the pole deck
   pole_fast at tt read 2.079e-3 with trapezoidal integration at trtol 30, against 2.055e-3 with Gear at the same tolerances and 2.0549e-3 and 2.0551e-3 with Gear and trapezoidal integration at reltol 1e-5 and trtol 7. The deck keeps Gear at trtol 30, which takes 62,000 accepted points against 111,000 at trtol 7 and moves the ratio by 0.02%.
 
 Protocol's fast level at fast_hot_low set by its tolerances
-  The transistor protocol at fast_hot_low read a step of 2.40 mV from the readout baseline to the fast clock's level, where the step deck reads 0.43 mV and the model 0.43 mV. A 200 us copy of the protocol deck at trapezoidal reltol 1e-5 and trtol 7 puts the fast level 0.57 mV above the readout one, and the same copy at the deck's own set-up (reltol 1e-3, trtol 30) 2.39 mV above it, so about 1.8 mV of the figure is the solver's. The tight set-up costs five times as much, which the protocol's 30 minutes cannot hold, so the deck keeps its set-up. At tt the deck reads 0.50 mV against the step deck's 0.48 mV.
+  The transistor protocol at fast_hot_low read a step of 2.40 mV from the readout baseline to the fast clock's level, where the step deck and the model read 0.44 mV. A 200 us copy of the protocol deck at trapezoidal reltol 1e-5 and trtol 7 puts the fast level 0.57 mV above the readout one, and the same copy at the deck's own set-up (reltol 1e-3, trtol 30) 2.39 mV above it, so about 1.8 mV of the figure is the solver's. The tight set-up costs five times as much, which the protocol's 30 minutes cannot hold, so the deck keeps its set-up. At tt the deck reads 0.50 mV against the step deck's 0.48 mV.
 
 Noise bench's operating point at tt, 1.08 V, 0 C
   The grid run of `make crossings` stopped at tt, 1.08 V, 0 C, where the noise bench's operating point failed through gmin stepping, source stepping and the transient start at the configuration's reltol of 1e-4, with a singular matrix reported at the Miller node z. Raising the iteration limits or the gmin and source steps did not help. The deck now solves at reltol 1e-3, ngspice's own default, where that point converges (0.46 pA). At the four sign-off corners the current into x moves by 0.01 to 0.07 pA with the change, inside the spread of its second set-up.
 
 Cs MIM fault passed after the amplifier change
   Once the amplifier's fold devices moved into isolated p-wells, the planted fault scnet_cs_mim, which drew the Cs MIM 3.05 um on a side instead of 3.55 um, no longer failed recovery_protocol at any corner in a sign-off run, so the faults check failed. The lower current into x leaves the model's late peak with more room, and a MIM with 26% less area no longer uses it up. The fault now draws the MIM 2.55 um on a side, a slipped digit as before, and fails the recovery row at every corner (1120 us at tt, 457.8 us at fast_hot_low). The product's MIM is unchanged.
+
+Step deck stalled at slow_cold
+  The step bench at slow_cold stopped 10 us into the 5 MHz clock with 'timestep too small' in a deep n-well diode of the amplifier's isolated p-wells, with 1 ns clock edges. The deck's edges now take 2 ns, as the pole decks' do, and it runs through at every corner (0.43 mV at slow_cold in the CI run that the README names).
