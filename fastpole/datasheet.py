@@ -582,7 +582,7 @@ The channel is the subcircuit ``fastpole`` in netlist/fastpole.spice.
 The stimulation pair's gates are decoded from en, sp and sn by logic on the channel's own vdd
 and vss. The PMOS conducts only while en is high with sp/sn = 0/0, and the NMOS only while en
 is high with sp/sn = 1/1, so the two never conduct together, and a digital side that is
-unpowered or not yet reset (every input at 0 V) stimulates nothing. The driver's supply never
+unpowered (every input at 0 V) or held in reset stimulates nothing. The driver's supply never
 sets the gate voltage of the pair, which would turn supply ripple into input current through
 the off-state leakage.
 
@@ -632,7 +632,10 @@ off whatever sp and sn do.
 
 {codes}
 
-The sequencer never issues the code 0/1, and it holds en low at and after reset.
+The sequencer never issues the code 0/1, and it holds en low while rst_n is low and after
+reset. Its flip-flops come up in an unknown state, so rst_n must be held low while the digital
+supply comes up, since en, sp and sn could otherwise hold a stimulating code until the first
+reset.
 
 Fast-mode window
 ~~~~~~~~~~~~~~~~
