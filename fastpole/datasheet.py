@@ -32,7 +32,7 @@ PICTURE_DPI = 100
 COMMAND_SOURCES = {"model": "model", "seq_bench": "RTL simulation (Icarus)",
                    "seq_flow": "routed layout (OpenROAD)"}
 CORNER_COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red",
-                  "fast_hot_low": "tab:orange"}
+                  "fast_hot_low": "tab:orange", "typical_hot": "tab:purple"}
 
 
 class DatasheetError(ValueError):
