@@ -13,7 +13,7 @@ COMPLETE = "block run complete"
 # Figures that each block run must print, in the order the decks run them
 FIGURES = {
     "ota": ("a0_db", "gbw_mhz", "cin_pf"),
-    "stim": ("leak_na", "ron_kohm"),
+    "stim": ("leak_na", "ron_kohm", "ron_n_kohm"),
     "scnet": ("c1_pf", "c2_pf", "in_total_pf", "cs_slow_ff", "cs_fast_ff", "inject_slow_fc",
               "inject_fast_fc"),
     "channel": ("ix_pa", "gain_1k_re", "gain_1k_im", "clip_low_v", "clip_high_v"),

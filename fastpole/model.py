@@ -55,6 +55,8 @@ class Parameters:
     ix: float                           # A into x at the operating point
     ix_clocked: float                   # A into x with the clock running, beyond the above
     ron: float                          # Ohm, stimulation PMOS
+    ron_n: float                        # Ohm, stimulation NMOS
+    polarity: int                       # 0 pulses in to vdd through the PMOS, 1 to ground through the NMOS
     leak: float                         # A into in from the pair in readout
     white: float                        # V^2/Hz, amplifier input noise
     flicker: float                      # V^2, amplifier input noise times f
@@ -73,8 +75,9 @@ PRINTED = {
     "gbw_mhz": ("gbw", 1e6), "clip_low_v": ("clip_low", 1.0),
     "clip_high_v": ("clip_high", 1.0), "ix_pa": ("ix", 1e-12),
     "ix_clocked_pa": ("ix_clocked", 1e-12), "ron_kohm": ("ron", 1e3),
-    "leak_na": ("leak", 1e-9),
+    "ron_n_kohm": ("ron_n", 1e3), "leak_na": ("leak", 1e-9),
 }
+POLARITIES = (0, 1)
 
 
 def noise_fit(frequency, density, low, high, c1):
@@ -124,7 +127,8 @@ def from_blocks(figures, tables, corner):
         a0=10 ** (figures["a0_db"] / 20), gbw=figures["gbw_mhz"] * 1e6,
         clip_low=figures["clip_low_v"], clip_high=figures["clip_high_v"],
         ix=figures["ix_pa"] * 1e-12, ix_clocked=0.0,
-        ron=figures["ron_kohm"] * 1e3, leak=figures["leak_na"] * 1e-9,
+        ron=figures["ron_kohm"] * 1e3, ron_n=figures["ron_n_kohm"] * 1e3,
+        polarity=polarity(corner.get("polarity", 0)), leak=figures["leak_na"] * 1e-9,
         white=white, flicker=flicker, x_noise=current)
     return dataclasses.replace(parameters, ix_clocked=clocked_current(parameters, figures["step_mv"] * 1e-3))
 
@@ -140,6 +144,13 @@ def clocked_current(p, step):
     return (step - base) / (moved - base) * trial
 
 
+def polarity(value):
+    """0 or 1, as the sequencer's polarity pin takes it."""
+    if value not in POLARITIES:
+        raise measure.MeasureError(f"polarity {value}: not 0 or 1")
+    return int(value)
+
+
 def override(parameters, setting):
     """Parameters with one printed value replaced, as NAME=VALUE in the printed unit."""
     name, _, text = setting.partition("=")
@@ -147,6 +158,8 @@ def override(parameters, setting):
         value = float(text)
     except ValueError:
         raise measure.MeasureError(f"--set {setting}: not NAME=NUMBER") from None
+    if name == "polarity":
+        return dataclasses.replace(parameters, polarity=polarity(value))
     if name in ("ratio_slow", "ratio_fast"):
         field = "cs_slow" if name == "ratio_slow" else "cs_fast"
         return dataclasses.replace(parameters, **{field: value * 2 * math.pi * parameters.c2})
@@ -269,7 +282,9 @@ class Channel:
         p = self.p
         vin, vx = self.nodes(clock, phase1)
         electrode = unit(BATH) + unit(CC_VOLTAGE)
-        if stimulating:
+        if stimulating and p.polarity:
+            pair = (-p.vref * unit(ONE) - vin) / p.ron_n
+        elif stimulating:
             pair = ((p.vdd - p.vref) * unit(ONE) - vin) / p.ron
         else:
             pair = p.leak * unit(ONE)
@@ -367,7 +382,7 @@ def periods_in(duration, clock):
 
 
 # PROTOCOL
-# Settled readout, the window at 5 MHz with the pulse to VDD inside it, then readout to the horizon.
+# Settled readout, the window at 5 MHz with the pulse inside it, then readout to the horizon.
 
 def protocol(p, substeps=8):
     channel = Channel(p, substeps)
@@ -478,7 +493,7 @@ def report(p, figures, tables, trace=None):
         ("clip_low_v", p.clip_low), ("clip_high_v", p.clip_high), ("ix_pa", p.ix * 1e12),
         ("ix_clocked_pa", p.ix_clocked * 1e12), ("step_transistor_mv", figures["step_mv"]),
         ("step_op_mv", baseline_step(dataclasses.replace(p, ix_clocked=0.0)) * 1e3),
-        ("ron_kohm", p.ron / 1e3), ("leak_na", p.leak * 1e9),
+        ("ron_kohm", p.ron / 1e3), ("ron_n_kohm", p.ron_n / 1e3), ("leak_na", p.leak * 1e9),
         ("white_nv", math.sqrt(p.white) * 1e9), ("flicker_1hz_nv", math.sqrt(p.flicker) * 1e9),
         ("x_noise_shot_pa", p.x_noise / (2 * ELECTRON) * 1e12),
         ("noise_fit_error_pct", noise_fit_error * 100),
@@ -500,6 +515,7 @@ def report(p, figures, tables, trace=None):
         ("noise_sc_resistor_uv", resistor * 1e6), ("noise_uv", noise * 1e6),
 
         # Protocol
+        ("polarity", p.polarity),
         ("baseline_mv", run["baseline"] * 1e3), ("baseline_step_mv", baseline_step(p) * 1e3),
         ("lead_step_mv", run["lead_step"] * 1e3), ("residual_450_mv", run["residual"] * 1e3),
         ("late_peak_mv", run["late_peak"] * 1e3), ("late_peak_us", run["late_peak_time"] * 1e6),
@@ -521,7 +537,8 @@ def main(argv=None):
     parser.add_argument("--reuse", metavar="FOLDER",
                         help="read the block runs already in FOLDER instead of running them")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
-                        help="replace a parameter, in its printed unit (ratio_slow and ratio_fast set Cs)")
+                        help="replace a parameter, in its printed unit (ratio_slow and ratio_fast set Cs, "
+                             "polarity=1 pulses to ground)")
     arguments = parser.parse_args(argv)
     try:
         if arguments.reuse:

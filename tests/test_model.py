@@ -14,13 +14,13 @@ CASES = Path(__file__).parent / "cases"
 IDEAL = model.Parameters(
     vdd=1.2, vdig=1.2, vref=0.6, temp=27, c1=20e-12, c2=2e-12, c_in=0.0, c_x=0.0, cs_slow=25e-15,
     cs_fast=25e-15, inject=0.0, a0=1e9, gbw=1e12, clip_low=-10.0,
-    clip_high=10.0, ix=0.0, ix_clocked=0.0, ron=1e3, leak=0.0, white=0.0, flicker=0.0, x_noise=0.0)
+    clip_high=10.0, ix=0.0, ix_clocked=0.0, ron=1e3, ron_n=1e3, polarity=0, leak=0.0, white=0.0, flicker=0.0, x_noise=0.0)
 
 # Close to the figures of the tt block runs
 TYPICAL = dataclasses.replace(
     IDEAL, c1=20.07e-12, c2=2.006e-12, c_in=0.18e-12, c_x=0.38e-12, cs_slow=25.67e-15,
     cs_fast=25.64e-15, a0=49000.0, gbw=6.96e6, clip_low=0.0, clip_high=1.19, ix=1.14e-12,
-    ron=618.0, leak=0.05e-9, white=(45e-9) ** 2, flicker=(3.3e-6) ** 2, x_noise=2 * 1.6e-19 * 25e-12)
+    ron=618.0, ron_n=420.0, leak=0.05e-9, white=(45e-9) ** 2, flicker=(3.3e-6) ** 2, x_noise=2 * 1.6e-19 * 25e-12)
 
 TIMING = {"t_step": 100e-6, "t_skip": 500e-6, "t_span": 1.7e-3, "t_stop": 2.32e-3, "step": 5e-3}
 
@@ -115,6 +115,30 @@ def test_pair_drives_the_electrode_node():
     assert vin == pytest.approx(0.6 * 200e3 / 220e3, rel=1e-3)
     leaky = model.Channel(dataclasses.replace(IDEAL, leak=10e-9))
     assert leaky.nodes(50e3, False)[0] @ leaky.settled(50e3) == pytest.approx(10e-9 * 200e3, rel=1e-3)
+
+
+def test_pair_to_ground_pulls_the_electrode_node_down():
+    # polarity 1 drives in from vref towards vss through the NMOS alone
+    pulled = dataclasses.replace(IDEAL, ron=5e3, ron_n=20e3, polarity=1)
+    channel = model.Channel(pulled)
+    state = channel.settled(50e3)
+    for _ in range(100):
+        state, _ = channel.period(state, 50e3, True)
+    assert channel.nodes(50e3, False)[0] @ state == pytest.approx(-0.6 * 200e3 / 220e3, rel=1e-3)
+
+
+def test_pulse_to_ground_turns_the_sign_of_the_residue():
+    # With vref at mid-supply, equal on-resistances and no current into x, the two pulses are mirror images
+    mirrored = dataclasses.replace(TYPICAL, ix=0.0, leak=0.0, ron_n=TYPICAL.ron, clip_low=0.0, clip_high=1.2)
+    up = model.protocol(mirrored)
+    down = model.protocol(dataclasses.replace(mirrored, polarity=1))
+    assert abs(up["residual"]) > 2e-3
+    assert down["residual"] == pytest.approx(-up["residual"], rel=1e-6)
+    assert down["late_peak"] == pytest.approx(up["late_peak"], rel=1e-6)
+    assert down["recovery"] == pytest.approx(up["recovery"], abs=1e-9)
+    # A weaker NMOS leaves less residue behind
+    weak = model.protocol(dataclasses.replace(mirrored, polarity=1, ron_n=4 * TYPICAL.ron))
+    assert -up["residual"] < weak["residual"] < 0
 
 
 def test_scnet_charges_split_into_injection_and_leakage():
@@ -326,7 +350,9 @@ def test_override_of_a_parameter():
     assert model.pole_closed_form(5e6, forced.cs_fast, forced.c2) / 5e6 == pytest.approx(1.9e-3)
     assert forced.cs_slow == TYPICAL.cs_slow
     assert model.override(TYPICAL, "ix_pa=-2").ix == pytest.approx(-2e-12)
-    for bad in ("ix_pa", "nothing=1", "ix_pa=two"):
+    assert model.override(TYPICAL, "polarity=1").polarity == 1
+    assert model.override(TYPICAL, "ron_n_kohm=0.5").ron_n == pytest.approx(500.0)
+    for bad in ("ix_pa", "nothing=1", "ix_pa=two", "polarity=2", "polarity=0.5"):
         with pytest.raises(measure.MeasureError):
             model.override(TYPICAL, bad)
 
@@ -337,6 +363,7 @@ def write_block_runs(folder, tau=1.56e-3, step_mv=0.5):
     folder.mkdir(exist_ok=True)
     (folder / "header.spice").write_text(".temp 27\n.param vdd=1.2\n.param vref=0.6\n.param vdig=1.2\n")
     values = {"a0_db": 93.8, "gbw_mhz": 6.96, "cin_pf": 0.38, "leak_na": 0.05, "ron_kohm": 0.62,
+              "ron_n_kohm": 0.45,
               "c1_pf": 20.07, "c2_pf": 2.006, "in_total_pf": 20.25, "cs_slow_ff": 25.67,
               "cs_fast_ff": 25.64, "inject_slow_fc": 0.0, "inject_fast_fc": 0.0, "ix_pa": 1.14,
               "gain_1k_re": -9.905, "gain_1k_im": -0.966, "clip_low_v": 0.0, "clip_high_v": 1.19}
@@ -375,6 +402,28 @@ def test_command_on_block_runs(tmp_path, capsys):
 
     assert model.main(["--reuse", str(tmp_path), "--set", "ratio_fast=1.6e-3"]) == 0
     assert printed(capsys.readouterr().out)["recovery_us"] > figures["recovery_us"] + 20
+
+
+def test_command_pulses_to_ground_on_request(tmp_path, capsys):
+    write_block_runs(tmp_path)
+    assert model.main(["--reuse", str(tmp_path)]) == 0
+    up = printed(capsys.readouterr().out)
+    assert model.main(["--reuse", str(tmp_path), "--set", "polarity=1"]) == 0
+    down = printed(capsys.readouterr().out)
+    assert (up["polarity"], down["polarity"]) == (0, 1)
+    assert down["ron_n_kohm"] == pytest.approx(0.45)
+    assert up["residual_450_mv"] > 1 and down["residual_450_mv"] < -1
+    assert down["baseline_step_mv"] == pytest.approx(up["baseline_step_mv"])
+    assert model.main(["--reuse", str(tmp_path), "--set", "polarity=-1"]) == 1
+    assert "polarity" in capsys.readouterr().err
+
+
+def test_command_takes_the_polarity_of_the_header(tmp_path, capsys):
+    write_block_runs(tmp_path)
+    header = tmp_path / "header.spice"
+    header.write_text(header.read_text() + ".param polarity=1\n")
+    assert model.main(["--reuse", str(tmp_path)]) == 0
+    assert printed(capsys.readouterr().out)["polarity"] == 1
 
 
 @pytest.mark.parametrize("step_mv", [0.5, -1.5])
