@@ -122,13 +122,25 @@ layout_png: $(BUILD)/layout/scnet.gds
 
 # CORNER CROSSINGS
 # Every short bench at the three crossings, then the current into x over the grid of process,
-# supply and temperature, then the step bench at the grid's three points furthest from zero;
-# not part of CI. A missed row is recorded, not fatal: the document lists every figure.
+# supply and temperature, then the step and model benches at the grid's three points furthest
+# from zero of each sign, with the model rerun for each pulse polarity; not part of CI. A missed
+# row is recorded, not fatal: the document lists every figure. CORES simulations run side by
+# side; the machine is shared, so it stays at 4 unless raised on the command line.
+CORES ?= 4
+
 .PHONY: crossings
 
 crossings: deps all
 	@rm -rf $(BUILD)/crossings
-	python3 -m fastpole.crossings $(BUILD)/crossings doc/crossings.rst
+	CORES=$(CORES) python3 -m fastpole.crossings $(BUILD)/crossings doc/crossings.rst
+
+# RECOVERY MARGIN UNDER MISMATCH
+# The model at every sign-off corner with each polarity, then at the corner with the least margin
+# with the current into x at the mismatch samples' mean and 3 sigma, from the run under RUN.
+.PHONY: margin
+
+margin: deps
+	python3 -m fastpole.margin $(RUN)
 
 # FAST WINDOW SUPPLY REJECTION
 # Ripple at 1 kHz on each rail with the 5 MHz clock, at tt. Each rail takes about 22 CPU-minutes,

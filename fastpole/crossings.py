@@ -1,9 +1,14 @@
 """Runs the corner crossings and the current-into-x grid, and writes doc/crossings.rst."""
 
+import csv
+import json
 import re
+import resource
 import subprocess
 import sys
+import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -43,6 +48,11 @@ CROSSING_CORNERS = {
     "ss_bcs": {"process": "ss", "vdd": 1.08, "temp": 0, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
 }
 
+POINTS_CSV = "points.csv"
+TIMING = "timing.json"
+MODEL_FIGURES = ("recovery_us", "late_peak_mv", "residual_450_mv")
+MODEL_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
 HEADER = """\
 Corner crossings
 ================
@@ -52,27 +62,43 @@ Corner crossings
 The sign-off corners pair slow devices with slow passives, low supply and the cold end, and
 fast devices with fast passives and the hot end, with fast_hot_low adding fast and hot at low
 supply. The runs below are made outside CI. The figures come from the channel with scnet
-extracted and the other cells on the schematic.
+extracted and the other cells on the schematic, and the recovery figures from the model on
+block runs of that channel.
 """
 
 GRID_TEXT = """\
 Current into x over the grid
 ----------------------------
 
-The noise bench's operating point at every point of process (each at its sign-off corner's
-passives), supply (vref = vdd/2) and temperature, read at the solver's defaults and again
-with abstol 1e-16 A and vntol 1 nV. The row input_current holds it within 2 pA.
+The noise bench's operating point at every point of process, supply (vref = vdd/2) and
+temperature, read at the solver's defaults and again with abstol 1e-16 A and vntol 1 nV.
+ss, tt and ff take the passives of the sign-off corner that carries them (slow_cold, tt and
+fast_hot). sf and fs take typical passives, in corners skew_sf and skew_fs that the build
+configuration adds. Each cell gives the two set-ups as defaults / tight, in pA. The row
+input_current holds the current within 2 pA.
 """
 
 STEP_TEXT = """\
 Baseline step at the grid's worst points
 ----------------------------------------
 
-The step bench, with the clock running, at the three grid points whose current into x at the
-solver's defaults lies furthest from zero, each at its process's sign-off corner. The row
-baseline_step holds it within 1.6 mV.
+The step bench, with the clock running, at the three grid points of each sign whose current
+into x at the solver's defaults lies furthest from zero (``signoff sim CONFIG step model
+--corner CORNER --at vdd=... --at vref=... --at vdig=... --at temp=...``, CONFIG being the
+build configuration). The row baseline_step holds the step within 1.6 mV.
 """
 STEP_POINTS = 3
+
+MODEL_TEXT = """\
+Recovery at the grid's worst points
+-----------------------------------
+
+The model bench runs at each of these points in the same ``signoff sim`` as the step bench.
+The model is then run on that run's block runs with each polarity (``python3 -m fastpole.model
+--reuse FOLDER --set polarity=P``): 0 pulses to VDD through the PMOS, as the bench does, and 1
+to ground through the NMOS. Recovery must come within 450 us. Once the late peak after the
+window closes passes 10 mV, recovery moves out to about 900 us.
+"""
 
 CROSSING_TEXT = """\
 Every row of each bench is listed as `signoff sim` printed it, misses too. Each crossing is a
@@ -88,13 +114,8 @@ class CrossingError(ValueError):
 
 
 def crossing_config():
-    lines = [f'include = "{CONFIG}"', ""]
-    for name, corner in CROSSING_CORNERS.items():
-        vdd = corner["vdd"]
-        lines += ["[[corner]]", f'name = "{name}"']
-        lines += [f"{key} = {value!r}".replace("'", '"') for key, value in corner.items()]
-        lines += [f"params = {{vref = {vdd / 2:g}, vdig = {vdd:g}}}", ""]
-    return "\n".join(lines)
+    """The build configuration: the channel's own with the skewed corners and the crossings."""
+    return grid.grid_config(CROSSING_CORNERS)
 
 
 def read_corners(config):
@@ -144,32 +165,37 @@ def describe(crossing, corners):
             f"{corner.get('res', 'typical')}, corner {crossing.corner}")
 
 
+def place(point):
+    return f"{point['process']}, {point['vdd']:g} V, {point['temp']:g} C"
+
+
 def grid_section(rows):
-    labels = dict(grid.SETUPS)
-    lines = [[row["process"], f"{row['vdd']:g}", f"{row['temp']:g}"]
-             + [f"{row[name]:.2f}" for name in labels] for row in rows]
-    header = ["Process", "vdd (V)", "Temperature (C)"] + [f"{name} (pA, {label})"
-                                                           for name, label in labels.items()]
+    names = [name for name, _ in grid.SETUPS]
+    cells = {(row["process"], row["vdd"], row["temp"]): " / ".join(f"{row[name]:.2f}" for name in names)
+             for row in rows}
+    lines = [[process, f"{supply:g}"] + [cells[(process, supply, temp)] for temp in grid.TEMPERATURES]
+             for process, _ in grid.PROCESSES for supply in grid.SUPPLIES]
+    header = ["Process", "vdd (V)"] + [f"{temp:g} C" for temp in grid.TEMPERATURES]
     parts = [GRID_TEXT, table(header, lines), ""]
-    for name, label in labels.items():
-        far = grid.worst(rows, name)
+    for name, label in grid.SETUPS:
+        ends = grid.furthest_by_sign(rows, name, 1)
+        furthest = " and ".join(f"{row[name]:.2f} pA at {place(row)}" for row in ends)
         parts.append(f"* {name} ({label}) runs from {min(r[name] for r in rows):.2f} to "
                      f"{max(r[name] for r in rows):.2f} pA, with {len(grid.outside(rows, name))} "
-                     f"points outside 2 pA. The furthest from zero is {far[name]:.2f} pA at "
-                     f"{far['process']}, {far['vdd']:g} V, {far['temp']:g} C.")
+                     f"of {len(rows)} points outside 2 pA. The furthest of each sign are "
+                     f"{furthest}.")
     return "\n".join(parts) + "\n"
 
 
 def worst_points(rows):
-    """The grid points where the step is run: those whose current lies furthest from zero."""
-    return grid.furthest(rows, "ix_pa", STEP_POINTS)
+    """The grid points where the step and the model run: the three of each sign whose current
+    lies furthest from zero."""
+    return grid.furthest_by_sign(rows, "ix_pa", STEP_POINTS)
 
 
 def point_settings(point):
     """signoff sim's settings for a grid point: its corner, supply, reference and temperature."""
-    vdd = point["vdd"]
-    return ["--corner", point["corner"], "--at", f"vdd={vdd:g}", "--at", f"vref={vdd / 2:g}",
-            "--at", f"vdig={vdd:g}", "--at", f"temp={point['temp']:g}"]
+    return grid.point_settings(point)
 
 
 def at_point(row, point):
@@ -186,19 +212,88 @@ def step_section(rows, points):
     for point in points:
         found = [row for row in rows if row["row"] == "baseline_step" and at_point(row, point)]
         if len(found) != 1:
-            raise CrossingError(f"{len(found)} baseline_step rows at {point['process']}, "
-                                f"{point['vdd']:g} V, {point['temp']:g} C, not one")
+            raise CrossingError(f"{len(found)} baseline_step rows at {place(point)}, not one")
         lines.append([point["process"], f"{point['vdd']:g}", f"{point['temp']:g}",
                       f"{point['ix_pa']:.2f}", found[0]["figure"], found[0]["status"]])
     header = ["Process", "vdd (V)", "Temperature (C)", "ix_pa (pA)", "baseline_step", "Status"]
     return "\n".join([STEP_TEXT, table(header, lines), ""])
 
 
-def document(limits, extra, log, grid_csv, crossings=CROSSINGS):
+def same_point(left, right):
+    return (left["process"] == right["process"] and left["vdd"] == right["vdd"]
+            and left["temp"] == right["temp"])
+
+
+def read_models(path):
+    """The model's figures at the grid's worst points, one line per point and polarity."""
+    path = Path(path)
+    if not path.is_file():
+        raise CrossingError(f"{path}: missing")
+    models = []
+    with open(path, newline="") as handle:
+        for line in csv.DictReader(handle):
+            try:
+                model = {"process": line["process"], "vdd": float(line["vdd"]),
+                         "temp": float(line["temp"]), "polarity": int(line["polarity"]),
+                         "status": line["status"]}
+                if model["status"] == "ok":
+                    model |= {name: float(line[name]) for name in MODEL_FIGURES}
+            except (KeyError, TypeError, ValueError) as error:
+                raise CrossingError(f"{path}: unparsed line {line}") from error
+            models.append(model)
+    if not models:
+        raise CrossingError(f"{path}: no model figure")
+    return models
+
+
+def model_section(points, models):
+    """Recovery and late peak with each polarity at each worst point; a run that gave no figure
+    is listed with its reason."""
+    lines = []
+    for point in points:
+        cells = []
+        for polarity in (0, 1):
+            found = [model for model in models if same_point(model, point) and model["polarity"] == polarity]
+            if len(found) != 1:
+                raise CrossingError(f"{len(found)} model lines at {place(point)}, polarity {polarity}, not one")
+            model = found[0]
+            if model["status"] != "ok":
+                cells += [f"no figure: {model['status']}", ""]
+            else:
+                cells += [f"{model['recovery_us']:.1f}", f"{model['late_peak_mv']:.2f}"]
+        lines.append([point["process"], f"{point['vdd']:g}", f"{point['temp']:g}",
+                      f"{point['ix_pa']:.2f}"] + cells)
+    header = ["Process", "vdd (V)", "Temperature (C)", "ix_pa (pA)",
+              "Polarity 0: recovery (us)", "Polarity 0: late peak (mV)",
+              "Polarity 1: recovery (us)", "Polarity 1: late peak (mV)"]
+    return "\n".join([MODEL_TEXT, table(header, lines), ""])
+
+
+def read_timing(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CrossingError(f"{path}: missing")
+    try:
+        timing = json.loads(path.read_text())
+        return float(timing["wall_s"]), float(timing["processor_s"]), int(timing["cores"])
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CrossingError(f"{path}: {error}") from error
+
+
+def timing_text(timing):
+    wall, processor, cores = timing
+    return (f"The whole of ``make crossings`` took {wall / 60:.1f} minutes of wall time and "
+            f"{processor / 60:.1f} processor minutes, with up to {cores} simulations side by "
+            f"side (``CORES={cores}``).\n")
+
+
+def document(limits, extra, log, grid_csv, models_csv, timing, crossings=CROSSINGS):
     corners = read_corners(limits) | read_corners(extra)
     rows = read_rows(log)
     points = grid.read_csv(grid_csv)
-    parts = [HEADER, grid_section(points), step_section(rows, worst_points(points)),
+    worst = worst_points(points)
+    parts = [HEADER, timing_text(read_timing(timing)), grid_section(points),
+             step_section(rows, worst), model_section(worst, read_models(models_csv)),
              "Crossings", "---------", "", CROSSING_TEXT]
     for crossing in crossings:
         if crossing.corner not in corners:
@@ -214,7 +309,7 @@ def document(limits, extra, log, grid_csv, crossings=CROSSINGS):
 
 
 def run(folder):
-    """Every crossing's benches, one signoff sim each, then the grid; returns the log's path."""
+    """Every crossing's benches, one signoff sim each; returns the log's path."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     config = folder / CROSSING_CONFIG
@@ -222,7 +317,7 @@ def run(folder):
     log = folder / "crossings.log"
     with open(log, "w") as handle:
         for crossing in CROSSINGS:
-            command = ["signoff", "sim", str(config), *BENCHES, "-j", str(grid.CORES),
+            command = ["signoff", "sim", str(config), *BENCHES, "-j", str(grid.cores()),
                        "--samples", "0", "--corner", crossing.corner,
                        "--out", str(folder / crossing.corner)]
             result = subprocess.run(command, capture_output=True, text=True)
@@ -232,21 +327,84 @@ def run(folder):
     return log
 
 
-def run_steps(folder, log):
-    """The step bench at the grid's worst points, one ngspice each, side by side; adds to the log."""
+def model_figures(text):
+    """recovery_us, late_peak_mv and residual_450_mv from the model's printed lines."""
+    printed = {}
+    for line in text.splitlines():
+        match = MODEL_LINE.match(line)
+        if match:
+            printed[match.group(1)] = match.group(2)
+    figures = {}
+    for name in MODEL_FIGURES:
+        try:
+            figures[name] = float(printed[name])
+        except (KeyError, ValueError):
+            raise CrossingError(f"the model printed no {name}") from None
+    return figures
+
+
+def model_folder(out):
+    """The one folder where the model bench ran under a signoff sim output folder."""
+    found = sorted(Path(out).glob("spec/model/*/header.spice"))
+    if len(found) != 1:
+        raise CrossingError(f"{out}: {len(found)} model runs, not one")
+    return found[0].parent
+
+
+def point_models(point, out):
+    """The model on the point's block runs with each polarity; a failure is kept as its reason."""
+    lines = []
+    for polarity in (0, 1):
+        line = {"process": point["process"], "vdd": point["vdd"], "temp": point["temp"],
+                "polarity": polarity, "status": "ok"} | {name: "" for name in MODEL_FIGURES}
+        try:
+            result = subprocess.run([sys.executable, "-m", "fastpole.model", "--reuse",
+                                     str(model_folder(out)), "--set", f"polarity={polarity}"],
+                                    capture_output=True, text=True)
+            (Path(out) / f"model_polarity_{polarity}.log").write_text(result.stdout + result.stderr)
+            if result.returncode != 0:
+                raise CrossingError(result.stderr.strip().splitlines()[-1] if result.stderr.strip()
+                                    else f"the model exited with {result.returncode}")
+            line |= model_figures(result.stdout)
+        except CrossingError as error:
+            line["status"] = str(error).replace(",", ";")
+        lines.append(line)
+    return lines
+
+
+def run_points(folder, config, log):
+    """The step and model benches at the grid's worst points, CORES at a time, then the model
+    with each polarity on their block runs; adds to the log and writes the model's figures."""
     folder = Path(folder)
     points = worst_points(grid.read_csv(folder / "grid" / "grid.csv"))
-    runs = []
-    for index, point in enumerate(points):
-        command = ["signoff", "sim", CONFIG, "step", "-j", "1", "--samples", "0",
-                   *point_settings(point), "--out", str(folder / f"step_{index}")]
-        runs.append(subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                     text=True))
+
+    def one(indexed):
+        index, point = indexed
+        out = folder / f"point_{index}"
+        command = ["signoff", "sim", str(config), "step", "model", "-j", "1", "--samples", "0",
+                   *point_settings(point), "--out", str(out)]
+        result = subprocess.run(command, capture_output=True, text=True)
+        return result.stdout + result.stderr, point_models(point, out)
+
+    with ThreadPoolExecutor(max_workers=grid.cores()) as pool:
+        results = list(pool.map(one, enumerate(points)))
+    models = []
     with open(log, "a") as handle:
-        for process in runs:
-            output, _ = process.communicate()
+        for output, lines in results:
             handle.write(output)
             print(output, end="")
+            models += lines
+    names = ["process", "vdd", "temp", "polarity", "status", *MODEL_FIGURES]
+    with open(folder / POINTS_CSV, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=names)
+        writer.writeheader()
+        writer.writerows(models)
+    return [model for model in models if model["status"] != "ok"]
+
+
+def processor_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main(argv):
@@ -257,24 +415,31 @@ def main(argv):
         return 2
     folder, output = Path(arguments[0]), Path(arguments[1])
     log = folder / "crossings.log"
-    if "--document" not in argv:
-        log = run(folder)
-        if grid.main(["grid", str(folder / "grid")]) != 0:
-            print("crossings: the grid did not run", file=sys.stderr)
-            return 1
-        try:
-            run_steps(folder, log)
-        except (CrossingError, grid.GridError) as error:
-            print(f"crossings: {error}", file=sys.stderr)
-            return 1
+    failed = []
     try:
-        text = document(LIMITS, folder / CROSSING_CONFIG, log, folder / "grid" / "grid.csv")
+        if "--document" not in argv:
+            start = time.monotonic()
+            log = run(folder)
+            if grid.main(["grid", str(folder / "grid"), str(folder / CROSSING_CONFIG)]) != 0:
+                print("crossings: the grid did not run", file=sys.stderr)
+                return 1
+            failed = run_points(folder, folder / CROSSING_CONFIG, log)
+            timing = {"wall_s": time.monotonic() - start, "processor_s": processor_seconds(),
+                      "cores": grid.cores()}
+            (folder / TIMING).write_text(json.dumps(timing) + "\n")
+            print(f"crossings: {timing['wall_s'] / 60:.1f} min wall, "
+                  f"{timing['processor_s'] / 60:.1f} processor min")
+        text = document(LIMITS, folder / CROSSING_CONFIG, log, folder / "grid" / "grid.csv",
+                        folder / POINTS_CSV, folder / TIMING)
     except (CrossingError, grid.GridError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
     output.write_text(text)
     print(f"crossings: wrote {output}")
-    return 0
+    for model in failed:
+        print(f"crossings: no model figure at {place(model)}, polarity {model['polarity']}: "
+              f"{model['status']}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -6,6 +6,12 @@ from fastpole import crossings
 
 CASES = Path(__file__).parent / "cases"
 STEPS_LOG = CASES / "crossing_steps.log"
+MODELS = CASES / "crossing_models.csv"
+TIMING = CASES / "crossing_timing.json"
+
+
+def written(extra, log=STEPS_LOG, grid_csv=CASES / "grid.csv", models=MODELS, timing=TIMING, **options):
+    return crossings.document(CASES / "crossing.toml", extra, log, grid_csv, models, timing, **options)
 
 
 @pytest.fixture
@@ -47,10 +53,12 @@ def test_crossing_config_adds_crossed_corners(extra):
     assert corners["ff_wcs"]["process"] == "ff" and corners["ff_wcs"]["res"] == "wcs"
     assert corners["ss_bcs"]["process"] == "ss" and corners["ss_bcs"]["cap"] == "bcs"
     assert corners["ff_wcs"]["params"] == {"vref": 0.54, "vdig": 1.08}
+    assert corners["skew_sf"]["process"] == "sf" and "res" not in corners["skew_sf"]
+    assert corners["skew_fs"]["process"] == "fs" and corners["skew_fs"]["params"]["vdig"] == 1.2
 
 
 def test_document_groups_rows_by_crossing_after_the_grid(extra):
-    text = crossings.document(CASES / "crossing.toml", extra, STEPS_LOG, CASES / "grid.csv")
+    text = written(extra)
     grid_at = text.index("Current into x over the grid")
     high = text.index("Slow and cold at high supply")
     low = text.index("Fast and hot at low supply, slow passives")
@@ -63,32 +71,46 @@ def test_document_groups_rows_by_crossing_after_the_grid(extra):
     assert "ss, 1.32 V, 0 C, passives wcs, corner ss_high" in text
 
 
-def test_grid_summary_names_the_furthest_point(extra):
-    text = crossings.document(CASES / "crossing.toml", extra, STEPS_LOG, CASES / "grid.csv")
+def test_grid_summary_names_the_furthest_point_of_each_sign(extra):
+    text = written(extra)
     assert "ix_tight_pa" in text
-    assert "The furthest from zero is -2.10 pA at ss, 1.2 V, 70 C" in text
-    assert "with 1 points outside 2 pA" in text
+    assert "The furthest of each sign are 3.95 pA at fs, 1.32 V, 70 C and -6.00 pA at sf, 1.32 V, 70 C" in text
+    assert "The furthest of each sign are 3.90 pA at fs, 1.32 V, 70 C and -6.05 pA at sf, 1.32 V, 70 C" in text
+    assert "with 9 of 45 points outside 2 pA" in text
+    assert "with 10 of 45 points outside 2 pA" in text
+
+
+def test_grid_table_holds_both_setups_at_each_temperature(extra):
+    text = written(extra)
+    assert "0.52 / 0.47" in text and "-6.00 / -6.05" in text
+    assert text.index("   * - sf") < text.index("   * - fs")
 
 
 def test_crossing_without_rows_fails(extra, tmp_path):
     log = tmp_path / "crossings.log"
     log.write_text("row stability, met on the schematic: 66.1 deg (at least 60) at ff_wcs\n")
     with pytest.raises(crossings.CrossingError):
-        crossings.document(CASES / "crossing.toml", extra, log, CASES / "grid.csv")
+        written(extra, log=log)
 
 
 def test_unknown_corner_fails(extra):
     unknown = (crossings.Crossing("None", "nocorner"),)
     with pytest.raises(crossings.CrossingError):
-        crossings.document(CASES / "crossing.toml", extra, STEPS_LOG, CASES / "grid.csv",
-                           unknown)
+        written(extra, crossings=unknown)
 
 
-def test_missing_log_or_grid_fails(extra, tmp_path):
+def test_missing_log_grid_models_or_timing_fails(extra, tmp_path):
     with pytest.raises(crossings.CrossingError):
-        crossings.document(CASES / "crossing.toml", extra, tmp_path / "x.log", CASES / "grid.csv")
+        written(extra, log=tmp_path / "x.log")
     with pytest.raises(crossings.grid.GridError):
-        crossings.document(CASES / "crossing.toml", extra, STEPS_LOG, tmp_path / "grid.csv")
+        written(extra, grid_csv=tmp_path / "grid.csv")
+    with pytest.raises(crossings.CrossingError):
+        written(extra, models=tmp_path / "points.csv")
+    with pytest.raises(crossings.CrossingError):
+        written(extra, timing=tmp_path / "timing.json")
+    (tmp_path / "timing.json").write_text('{"wall_s": 10}')
+    with pytest.raises(crossings.CrossingError):
+        written(extra, timing=tmp_path / "timing.json")
 
 
 def test_document_mode_without_runs_fails(tmp_path):
@@ -111,11 +133,13 @@ def test_missing_or_garbled_config_fails(tmp_path):
         crossings.read_corners(tmp_path / "bad.toml")
 
 
-def test_worst_points_are_furthest_from_zero_in_either_order():
-    rows = [{"ix_pa": -1.9}, {"ix_pa": 1.72}, {"ix_pa": 0.2}, {"ix_pa": -1.5}]
-    assert [row["ix_pa"] for row in crossings.worst_points(rows)] == [-1.9, 1.72, -1.5]
-    assert [row["ix_pa"] for row in crossings.worst_points(rows[::-1])] == [-1.9, 1.72, -1.5]
-    assert crossings.grid.worst(rows, "ix_pa")["ix_pa"] == -1.9
+def test_worst_points_are_the_three_furthest_of_each_sign_in_either_order():
+    values = [-1.9, 1.72, 0.2, -1.5, 3.95, -6.0, 0.1, -0.3, 1.1]
+    rows = [{"ix_pa": value} for value in values]
+    expected = [3.95, 1.72, 1.1, -6.0, -1.9, -1.5]
+    assert [row["ix_pa"] for row in crossings.worst_points(rows)] == expected
+    assert [row["ix_pa"] for row in crossings.worst_points(rows[::-1])] == expected
+    assert crossings.grid.worst(rows, "ix_pa")["ix_pa"] == -6.0
     with pytest.raises(crossings.grid.GridError):
         crossings.grid.furthest(rows[:2], "ix_pa", 3)
 
@@ -127,22 +151,75 @@ def test_point_settings_take_half_the_supply_as_reference():
 
 
 def test_steps_are_listed_at_the_worst_points_with_their_status(extra):
-    text = crossings.document(CASES / "crossing.toml", extra, STEPS_LOG, CASES / "grid.csv")
-    section = text[text.index("Baseline step at the grid"):text.index("Crossings\n")]
-    assert section.index("-1.2 mV") < section.index("1.7 mV") < section.index("1.1 mV")
+    text = written(extra)
+    section = text[text.index("Baseline step at the grid"):text.index("Recovery at the grid")]
+    order = [section.index(step) for step in ("2.7 mV", "2.4 mV", "1.7 mV", "-4.1 mV", "-3.6 mV", "-3.2 mV")]
+    assert order == sorted(order)
     assert "missed on the schematic" in section
     assert "0.3 mV" not in section
+
+
+def test_model_figures_are_listed_for_both_polarities(extra):
+    text = written(extra)
+    section = text[text.index("Recovery at the grid"):text.index("Crossings\n")]
+    row = section[section.index("   * - fs"):]
+    row = row[:row.index("   * - fs", 1)]
+    assert row.index("3.95") < row.index("1180.0") < row.index("11.52") < row.index("423.6") < row.index("7.81")
+    assert section.index("1210.0") > section.index("   * - sf")
+
+
+def test_model_run_without_figures_is_listed_with_its_reason(extra, tmp_path):
+    lines = MODELS.read_text().splitlines()
+    lines[9] = "sf,1.2,70.0,0,pole: ngspice exited with status 1,,,"
+    (tmp_path / "points.csv").write_text("\n".join(lines) + "\n")
+    text = written(extra, models=tmp_path / "points.csv")
+    assert "no figure: pole: ngspice exited with status 1" in text
+
+
+def test_missing_or_garbled_model_line_fails(extra, tmp_path):
+    lines = MODELS.read_text().splitlines()
+    (tmp_path / "short.csv").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(crossings.CrossingError, match="polarity 1"):
+        written(extra, models=tmp_path / "short.csv")
+    (tmp_path / "bad.csv").write_text("\n".join(lines).replace("423.6", "4x3.6") + "\n")
+    with pytest.raises(crossings.CrossingError):
+        written(extra, models=tmp_path / "bad.csv")
+
+
+def test_model_figures_are_read_from_the_printed_lines():
+    text = "polarity = 1\nresidual_450_mv = -6.29\nlate_peak_mv = 8.01\nrecovery_us = 405.4\n"
+    assert crossings.model_figures(text) == {"recovery_us": 405.4, "late_peak_mv": 8.01,
+                                             "residual_450_mv": -6.29}
+    with pytest.raises(crossings.CrossingError, match="recovery_us"):
+        crossings.model_figures(text.replace("recovery_us = 405.4", "recovery_us = nan?"))
+    with pytest.raises(crossings.CrossingError, match="late_peak_mv"):
+        crossings.model_figures(text.replace("late_peak_mv", "late"))
+
+
+def test_model_folder_must_be_one(tmp_path):
+    with pytest.raises(crossings.CrossingError):
+        crossings.model_folder(tmp_path)
+    for name in ("tt_temp_70.0", "tt_temp_0.0"):
+        (tmp_path / "spec" / "model" / name).mkdir(parents=True)
+        (tmp_path / "spec" / "model" / name / "header.spice").write_text("* tt\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.model_folder(tmp_path)
+    (tmp_path / "spec" / "model" / "tt_temp_0.0" / "header.spice").unlink()
+    assert crossings.model_folder(tmp_path).name == "tt_temp_70.0"
+
+
+def test_timing_is_printed_in_minutes(extra):
+    assert "25.0 minutes of wall time and 75.0 processor minutes" in written(extra)
 
 
 def test_step_missing_at_a_worst_point_fails(extra, tmp_path):
     log = tmp_path / "crossings.log"
     lines = STEPS_LOG.read_text().splitlines()
-    log.write_text("\n".join(line for line in lines if "vdd=1.2 vdig" not in line) + "\n")
+    log.write_text("\n".join(line for line in lines if "skew_sf temp=70.0 vdd=1.2 " not in line) + "\n")
     with pytest.raises(crossings.CrossingError):
-        crossings.document(CASES / "crossing.toml", extra, log, CASES / "grid.csv")
+        written(extra, log=log)
     with pytest.raises(crossings.CrossingError):
-        crossings.document(CASES / "crossing.toml", extra, CASES / "crossing.log",
-                           CASES / "grid.csv")
+        written(extra, log=CASES / "crossing.log")
 
 
 def test_step_row_matches_its_point_by_corner_supply_and_temperature():
