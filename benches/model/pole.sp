@@ -21,7 +21,9 @@ vmid mid 0 {vref}
 vstep bath mid pwl(0 0 {t_step} 0 {t_step+0.1u} {step})
 
 * CLOCK
-vck ckin 0 pulse(0 {vdig} {t_clock/2} 2n 2n {t_clock/2-2n} {t_clock})
+* 4 ns edges: with 2 ns the run stopped at ss, 1.32 V, 70 C with 'timestep too small' in the deep
+* n-well diode of xota.xdw1 at a clock edge (doc/failures.rst, "Model's pole run stalled at ss hot").
+vck ckin 0 pulse(0 {vdig} {t_clock/2} 4n 4n {t_clock/2-4n} {t_clock})
 xck ckin ck vdig vss driver
 
 * GATE LEVELS
