@@ -19,7 +19,7 @@ The decks are in benches/model and run one after another in the bench's folder, 
      - Open-loop gain at 1 Hz (A0), GBW as abs(A) times f at 100 kHz, and input capacitance at 10 kHz. The loop is closed for DC through 1 MH, and the output carries 3 pF (load and C2).
    * - stim
      - stim
-     - Leakage into in at vref in readout, and on-resistance 20 mV below VDD with sp low.
+     - Leakage into in at vref in readout, on-resistance of the PMOS 20 mV below VDD with sp/sn = 0/0, and of the NMOS 20 mV above ground with sp/sn = 1/1, each with en high.
    * - scnet
      - scnet, clkgen
      - Charge per cycle at 5 MHz (10 cycles) and 50 kHz (2 cycles) with x and out held 0.1 V apart in both senses, and C1, C2 and the in-node capacitance from steps. The charges are integrated inside the simulation.
@@ -39,9 +39,9 @@ Equations
 * Gain is -C1/C2 / (1 + 1/(A0 beta)) with beta = C2/(C1 + C2 + Cx).
 * The low pole is fL = fck Cs/(2 pi C2). Each period the output decays by 1 - Cs/C2, which puts the simulated pole 0.6% above the closed form. At 5 MHz the rise from the loop's bandwidth is the low root of (C2 s + fck Cs)(1 + 1/A) + (C1 + Cx) s/A = 0 with a one-pole A.
 * Input noise from 100 Hz to 10 kHz is the amplifier's density, fitted as white plus 1/f plus a current noise into x referred through C1, with the electrode's 4kT (R1 + R2/(1 + (f/fe)^2)) and the switched-capacitor resistor's 4kT fck Cs referred through C1 added. It is an estimate from .noise.
-* The protocol is simulated period by period. The state holds the voltage on Cc, the charges on in and x, the output and the voltage held on Cs. Each half period is an exact matrix exponential in eight substeps, with the amplifier as one pole at GBW. S1 closing adds Cs and the injected charge to x, S1 opening takes Cs away at v(x), and S2 leaves Cs at the output. The output is held at its clip levels, and charge on in and x is conserved through every switch event and clip. The pair pulls in towards VDD through its on-resistance during the pulse and leaks into in otherwise. The DC current into x is the channel run's, and the scnet's own leakage is taken out of its charge per cycle so it is counted once.
+* The protocol is simulated period by period. The state holds the voltage on Cc, the charges on in and x, the output and the voltage held on Cs. Each half period is an exact matrix exponential in eight substeps, with the amplifier as one pole at GBW. S1 closing adds Cs and the injected charge to x, S1 opening takes Cs away at v(x), and S2 leaves Cs at the output. The output is held at its clip levels, and charge on in and x is conserved through every switch event and clip. During the pulse the pair pulls in towards VDD through the PMOS's on-resistance, or with polarity 1 towards ground through the NMOS's, as the sequencer's polarity pin does. Otherwise it leaks into in, the same for either polarity since the code is then readout. The DC current into x is the channel run's, and the scnet's own leakage is taken out of its charge per cycle so it is counted once.
 * The current into x is the channel run's operating point plus a clocked part. The operating point holds S1 closed, while the running clock also leaves the Cs node on out for half of each period and adds the switches' charge at each edge, which the operating point does not show. The clocked part is the current into x that makes the model's settled step, the output at 5 MHz less that at 50 kHz, equal to the step run's. The settled levels are linear in the current, so one trial gives it. The scnet's charge per cycle stays in the model as before, so the clocked part holds only what is left.
-* The run starts in settled readout (the state that repeats itself every 50 kHz period), opens the window, applies the 200 us pulse to VDD 100 us later, closes the window 600 us after the pulse ends and reads out to 3 ms after the pulse. The baseline is the mean of the two readout periods before the window, and recovery is the time after the pulse's end from which every period mean stays within 10 mV of it up to 3 ms.
+* The run starts in settled readout (the state that repeats itself every 50 kHz period), opens the window, applies the 200 us pulse 100 us later, closes the window 600 us after the pulse ends and reads out to 3 ms after the pulse. The baseline is the mean of the two readout periods before the window, and recovery is the time after the pulse's end from which every period mean stays within 10 mV of it up to 3 ms.
 
 Results at the corners
 ----------------------
@@ -119,6 +119,75 @@ The transistor protocol bench at tt in the same CI run recovers at 413.4 us, wit
 At fast_hot_low the transistor protocol (``make protocol CORNER=fast_hot_low``, outside CI) recovers at 420.6 us with a late peak of 9.15 mV and a step of 2.40 mV, against the model's 399.4 us, 7.73 mV and 0.44 mV. Recovery differs by 5%, but the step by more than the 10% that would call for the model to be mended, so the step was chased first. A 200 us copy of the protocol deck at trapezoidal reltol 1e-5 and trtol 7 puts the fast level 0.57 mV above the readout one, against 2.39 mV at the deck's own set-up (reltol 1e-3, trtol 30), and the step bench reads 0.44 mV there. The difference is the protocol deck's tolerances rather than the model (doc/failures.rst, "Protocol's fast level at fast_hot_low set by its tolerances"), so the model stays as it is, and the transistor figure at that corner is the pessimistic one.
 
 The transistor pole_fast bench at fast_hot reads 2.110e-3, against the model's 2.106e-3 with the loop.
+
+Pulse to ground and the corner with the least margin
+----------------------------------------------------
+
+The model takes the pulse's polarity as the sequencer's pin does: 0 pulls in to VDD through the PMOS, as the model bench does, and 1 pulls it to ground through the NMOS. These runs take the model bench at the five sign-off corners (``signoff sim signoff/fastpole.toml model noise --corner tt,slow_cold,fast_hot,fast_hot_low,typical_hot --samples 0``) and run the model on each corner's block runs with each polarity (``python3 -m fastpole.model --reuse FOLDER --set polarity=P``). They were made by hand outside CI on the amplifier as it now stands, before the pole run's clock edges went from 2 ns to 4 ns, which moves fl_error_pct only. The figures come from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Current into x, operating point (pA)
+     - Step run (mV)
+     - Polarity 0: recovery (us) / late peak (mV)
+     - Polarity 1: recovery (us) / late peak (mV)
+   * - tt
+     - 0.149
+     - 0.484
+     - 415.0 / 8.81
+     - 405.4 / 8.01
+   * - slow_cold
+     - 0.553
+     - 0.433
+     - 408.2 / 8.11
+     - 399.4 / 7.40
+   * - fast_hot
+     - -0.343
+     - 0.145
+     - 416.8 / 9.13
+     - 414.0 / 8.91
+   * - fast_hot_low
+     - 0.247
+     - 0.436
+     - 399.4 / 7.73
+     - 390.8 / 7.02
+   * - typical_hot
+     - 1.639
+     - 1.205
+     - 980 / 10.25
+     - 408.2 / 8.25
+
+The pulse to ground leaves a residue of the other sign (-6.29 mV at 450 us at tt, against +7.25 mV). A positive baseline step adds to the late peak after a pulse to VDD and takes from it after a pulse to ground, and every step in the table is positive, so the pulse to ground recovers sooner at every corner. A negative step would reverse that, which is why the grid's worst points run with both polarities (doc/crossings.rst). At tt the model's 405.4 us with the pulse to ground compares with 404.8 us from the transistor protocol (``signoff sim signoff/fastpole.toml protocol --corner tt --at polarity=1``, doc/failures.rst, "Protocol judged on sp alone").
+
+typical_hot has the least margin: the pulse to VDD fails there, since its late peak passes 10 mV and recovery moves out to 980 us. Of the four corners that pass, fast_hot has the least, 33.2 us and 0.87 mV. The row input_current_mismatch therefore takes its ten samples at typical_hot. ``signoff sim signoff/fastpole.toml noise --samples 10`` reads them from 1.36 to 1.87 pA, a mean of 1.597 pA and a sigma of 0.157 pA, every one inside 2 pA. With the operating point's current into x forced to the mean and to 3 sigma either side of it, and the clocked part left as the step run gave it, the model reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current into x at typical_hot
+     - pA
+     - Polarity 0: recovery (us) / late peak (mV)
+     - Polarity 1: recovery (us) / late peak (mV)
+   * - mean - 3 sigma
+     - 1.13
+     - 428.2 / 9.92
+     - 411.8 / 8.58
+   * - as measured
+     - 1.64
+     - 980 / 10.25
+     - 408.2 / 8.25
+   * - mean
+     - 1.60
+     - 960 / 10.22
+     - 408.6 / 8.28
+   * - mean + 3 sigma
+     - 2.07
+     - 1020 / 10.52
+     - 405.2 / 7.98
+
+With the pulse to VDD, typical_hot passes only at the low end of the spread, with 0.08 mV left on the late peak, so on this amplifier the recovery row misses there whatever the mismatch. The pulse to ground passes over the whole spread. ``make margin RUN=FOLDER`` repeats these runs from any folder that holds the model bench at the five corners and the row's samples, such as a sign-off run (``make margin RUN=build``) or ``signoff sim signoff/fastpole.toml model noise --samples 10 --out FOLDER``. It prints both tables and the corner with the least margin, which it takes as the smaller of the recovery and late peak margins, each as a share of its limit, over both polarities. It fails when the samples ran at another corner.
 
 Budget-case runs
 ----------------
