@@ -116,7 +116,8 @@ The project needs the `signoff` command, installed on the machine. Its last line
 - `make all` builds the xschem netlists, the sequencer for d_cosim and the scnet layout (build/layout/scnet.gds).
 - `make protocol` runs the 200 us protocol on transistors, prints its figures and writes build/protocol_CORNER.png. It runs at tt unless CORNER is given, and POLARITY=1 stimulates to ground on sn.
 - `make check` runs `signoff run` on each configuration in signoff/ (fastpole.toml for the channel, scnet.toml for the drawn core), prints each run's time and processor time, runs the tests with pytest and prints signoff/pending. CI runs it through .ci/run.
-- `make crossings` runs the grid of the current into x, the step bench at the grid's three points furthest from zero and every short bench at the three crossings, and writes doc/crossings.rst. It is not part of CI.
+- `make crossings` runs the 45-point grid of the current into x (ss, tt, ff, sf and fs by supply and temperature), the step and model benches at the grid's three points furthest from zero of each sign with the model rerun for each pulse polarity, and every short bench at the three crossings, and writes doc/crossings.rst. It is not part of CI. `CORES` (4 unless given) sets how many simulations run side by side.
+- `make margin RUN=BUILD_DIR` runs the model at each sign-off corner with each polarity from a run's block runs, picks the corner with the least recovery margin and reruns the model there with the current into x at the mean and 3 sigma either side of input_current_mismatch's samples.
 - `make fast_window` reads supply rejection at 1 kHz with the 5 MHz clock at tt. It is not part of CI.
 - `make seq_bench` and `make seq_flow` run the sequencer's Icarus bench and its routed flow on their own.
 - `make layout_png` redraws doc/scnet_layout.png from the GDS.
