@@ -230,3 +230,29 @@ def test_step_row_matches_its_point_by_corner_supply_and_temperature():
     assert not crossings.at_point(row | {"at": ["temp=70.0", "vdd=1.2"]}, point)
     assert not crossings.at_point(row | {"at": ["temp=27.0", "vdd=1.08"]}, point)
     assert not crossings.at_point(row | {"at": []}, point)
+
+
+def test_point_models_run_both_polarities_on_the_block_runs(tmp_path):
+    from test_model import write_block_runs
+
+    point = {"process": "sf", "vdd": 1.32, "temp": 70.0}
+    (tmp_path / "spec" / "model").mkdir(parents=True)
+    write_block_runs(tmp_path / "spec" / "model" / "skew_sf_temp_70.0")
+    up, down = crossings.point_models(point, tmp_path)
+    assert (up["polarity"], down["polarity"]) == (0, 1)
+    assert up["status"] == down["status"] == "ok"
+    assert up["residual_450_mv"] > 1 and down["residual_450_mv"] < -1
+    assert (tmp_path / "model_polarity_1.log").is_file()
+
+
+def test_point_models_keep_the_reason_of_a_failed_run(tmp_path):
+    from test_model import write_block_runs
+
+    point = {"process": "sf", "vdd": 1.32, "temp": 70.0}
+    assert all("0 model runs" in line["status"] for line in crossings.point_models(point, tmp_path))
+    folder = tmp_path / "spec" / "model" / "skew_sf_temp_70.0"
+    folder.parent.mkdir(parents=True)
+    write_block_runs(folder)
+    (folder / "pole.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 0.00063\n")
+    lines = crossings.point_models(point, tmp_path)
+    assert all(line["status"] != "ok" and "pole.log" in line["status"] for line in lines)
