@@ -39,8 +39,9 @@ rsc xdut.x out {r_readout} noisy=0
 
 * At reltol 1e-4 the operating point at tt, 1.08 V, 0 C did not converge by any of ngspice's
 * aids, and at 1e-3 it does. The current into x moves by up to 0.07 pA between the two at the
-* sign-off corners, inside the spread that the second set-up below shows.
-.options sparse reltol=1e-3
+* sign-off corners, inside the spread that the second set-up below shows. At fs, 1.2 V, 0 C the
+* first Newton run also needs more than its default 100 iterations, or gmin stepping ends in NaN.
+.options sparse reltol=1e-3 itl1=1000
 .control
 op
 let ix_pa = @rsc[i] * 1e12

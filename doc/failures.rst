@@ -149,3 +149,9 @@ Cs MIM fault passed after the amplifier change
 
 Step deck stalled at slow_cold
   The step bench at slow_cold stopped 10 us into the 5 MHz clock with 'timestep too small' in a deep n-well diode of the amplifier's isolated p-wells, with 1 ns clock edges. The deck's edges now take 2 ns, as the pole decks' do, and it runs through at every corner (0.43 mV at slow_cold in the CI run that the README names).
+
+Model's pole run stalled at ss hot
+  The model bench gave no figure at ss, 1.32 V, 70 C, since its pole block run stopped at 630.0 us with 'timestep too small' (step 2.5e-19 s, 1,313 iterations on the last time point) in douter, the diode from the deep n-well to the substrate in isolbox xota.xdw1. The stop falls at the start of a rising edge of the 50 kHz clock, while d1, the node on that diode, sits still at 0.2739 V, so the stall is the solver's rather than the circuit's. The point moves with every setting of the deck: with 1 ns edges the run stops at 2.19 ms, also at a rising edge and in the same diode, while 4 ns edges, a 0.1 us step limit and trapezoidal integration each run through. The two Gear runs read a transistor pole ratio of 1.9965e-3 and 1.9961e-3 and take 75 s and 81 s, while trapezoidal integration reads 1.9900e-3, 0.3% lower. The run now takes 4 ns edges, which moves the ratio at tt from 2.0440e-3 to 2.0414e-3 and at slow_cold from 1.9895e-3 to 1.9873e-3, and it runs through at SWEEP_COUNT points of the grid of process, supply and temperature (a copy of the deck with each point's models, outside signoff). The channel's own pole decks run through at ss, 1.32 V, 70 C with their 2 ns and 1 ns edges (1.9957e-3 and 1.9777e-3), and the model bench runs at the grid's worst points in `make crossings`.
+
+Noise bench's operating point at fs, 1.2 V, 0 C
+  The 45-point grid of `make crossings` stopped at fs, 1.2 V, 0 C, where the noise bench's first operating point ended in NaN at every node after dynamic gmin stepping, true gmin stepping, source stepping and the transient start, while its second set-up at abstol 1e-16 A converged (1.75 pA). At that point reltol 1e-4, gmin 1e-15, a nodeset at vref on in, x and out, or 1000 Newton iterations before the aids start (itl1) each converge, with 1.73 to 1.79 pA, while more source or gmin steps, or itl1 = 500, do not. The deck now sets itl1 = 1000, and the grid runs through at all 45 points with the same figures as before, to the last printed digit, at the other 44.

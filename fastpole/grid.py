@@ -166,9 +166,14 @@ def run(folder, config):
         futures = [pool.submit(run_point, config, process, corner, supply,
                                folder / f"{corner}_{supply:g}")
                    for process, corner, supply in jobs]
-        rows = []
+        rows, errors = [], []
         for future in futures:
-            rows += future.result()
+            try:
+                rows += future.result()
+            except GridError as error:
+                errors.append(str(error))
+    if errors:
+        raise GridError("; ".join(errors))
     return rows
 
 
