@@ -14,7 +14,6 @@ from pathlib import Path
 
 from fastpole import grid
 
-CONFIG = "signoff/fastpole.toml"
 LIMITS = "signoff/fastpole.limits.toml"
 CROSSING_CONFIG = "crossings.toml"
 BENCHES = ("gain", "pole_slow", "pole_fast", "recovery_fast", "noise", "psrr", "stability",
