@@ -95,7 +95,7 @@ doc/datasheet.rst is the IP's datasheet, written by `make datasheet RUN=BUILD_DI
 
 ## Off the sign-off corners
 
-`make crossings` writes doc/crossings.rst. It reads the current into x at every point of the grid of process (ss, tt, ff, and the skewed sf and fs with typical passives), supply (1.08, 1.2, 1.32 V) and temperature (0, 27, 70 C) under two solver set-ups, and runs every short bench at three crossings: slow and cold at high supply, and both crossings of passives against transistors. Every row is met at the three crossings. Over ss, tt and ff the grid runs from -1.82 to 1.80 pA, inside the 2 pA row. The skewed processes are outside it at all 18 of their points, from -6.75 pA (sf, 1.32 V, 27 C) to +3.95 pA (fs, 1.32 V, 70 C), since the amplifier's null follows two NMOS Vgs while the gate current it cancels is the PMOS pair's (design review R28).
+`make crossings` writes doc/crossings.rst. It reads the current into x at every point of the grid of process (ss, tt, ff, and the skewed sf and fs with typical passives), supply (1.08, 1.2, 1.32 V) and temperature (0, 27, 70 C) under two solver set-ups, and runs every short bench at three crossings: slow and cold at high supply, and both crossings of passives against transistors. Every row is met at the three crossings. Over ss, tt and ff the grid runs from -1.82 to 1.80 pA, inside the 2 pA row. The skewed processes are outside it at all 18 of their points, from -6.75 pA (sf, 1.32 V, 27 C) to +3.95 pA (fs, 1.32 V, 70 C), since the amplifier's null follows two NMOS Vgs while the gate current it cancels is the PMOS pair's.
 
 At the grid's three points furthest from zero of each sign `make crossings` also runs the step and model benches, and the model again with the pulse to ground. Every one of the six is at a skewed corner, and every step misses the 1.6 mV row: 2.73, 2.56 and -8.07 mV at fs, 70 C and 1.32, 1.2 and 1.08 V, and -4.43, -4.34 and -4.08 mV at sf, 1.32 V and 27, 70 and 0 C. The model fails recovery at each of them with one polarity or the other, from 1020 to 1480 us. The run took 32.8 minutes of wall time and 96.3 processor minutes on 4 cores. At fast_hot_low the transistor protocol (`make protocol CORNER=fast_hot_low`) recovers at 420.6 us against the model's 399.4 us. Its step of 2.40 mV is mostly the solver's, since a 200 us copy of the deck at tolerances that cost five times as much reads 0.57 mV there (doc/failures.rst, "Protocol's fast level at fast_hot_low set by its tolerances").
 
