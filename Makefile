@@ -25,14 +25,17 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 .NOTPARALLEL: netlists
 
 # SIGN-OFF AND TESTS
-# Every configuration runs whole; SIGNOFF OPEN exits 0 while all that fails is pending.
+# Every configuration runs whole; SIGNOFF OPEN exits 0 while all that fails is pending. The
+# processor time of every run follows, with the total of the whole run.
 check: deps all
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "=== signoff run $$config"; \
 	  signoff run $$config || status=1; \
-	  python3 -m fastpole.runtimes $$config build/signoff/$$(basename $$config .toml) || status=1; \
 	done; \
+	echo "=== processor time"; \
+	python3 -m fastpole.runtimes $(foreach config,$(CONFIGS),$(config) build/signoff/$(basename $(notdir $(config)))) \
+	  || status=1; \
 	echo "=== tests"; \
 	python3 -m pytest -q tests || status=1; \
 	echo "=== signoff/pending"; \
@@ -55,6 +58,24 @@ protocol: deps all
 	  --out $(PROTOCOL_OUT) || status=$$?; \
 	python3 -m fastpole.plot $(PROTOCOL_RUN) $(PROTOCOL_PLOT) || exit 1; \
 	echo "plot: $(PROTOCOL_PLOT)"; exit $$status
+
+# PROTOCOL AGAINST ITS TIGHT COPY
+# The protocol deck and its copy at reltol 1e-5, both stopped 2 us into the pulse, at CORNER;
+# each prints baseline_mv and lead_step_mv. Not part of CI.
+.PHONY: protocol_agreement
+
+protocol_agreement: deps all
+	signoff sim signoff/fastpole.toml protocol_lead protocol_tight --corner $(CORNER) --at t_stop=182u \
+	  -j 2 --out $(BUILD)/protocol_agreement/$(CORNER)
+
+# PROTOCOL AT TYPICAL_HOT
+# The transistor protocol at typical_hot with the pulse to VDD and to ground, each with its plot
+# in build/. Not part of CI.
+.PHONY: protocol_typical_hot
+
+protocol_typical_hot:
+	$(MAKE) protocol CORNER=typical_hot POLARITY=0
+	$(MAKE) protocol CORNER=typical_hot POLARITY=1
 
 clean:
 	rm -rf $(BUILD)

@@ -159,15 +159,9 @@ def runtimes(config, out):
     return table
 
 
-def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m fastpole.runtimes signoff/NAME.toml build/signoff/NAME", file=sys.stderr)
-        return 2
-    try:
-        table = runtimes(argv[1], argv[2])
-    except (RuntimeTableError, OSError) as error:
-        print(f"runtimes: {error}", file=sys.stderr)
-        return 1
+def print_table(table, benches):
+    """Prints the runs slowest first and the processor time of each bench; returns the total
+    processor seconds and whether every finished run printed its own."""
     print(f"{'bench':16} {'run':32} {'seconds':>8} {'cpu':>8}  status")
     slowest_first = sorted(table, key=lambda row: -row[2] if math.isfinite(row[2]) else math.inf)
     for bench, run, seconds, cpu, status in slowest_first:
@@ -184,13 +178,45 @@ def main(argv):
     total = sum(cpu for _, cpu in totals.values())
     print(f"{'total':16} {len(table):5d} {total:8.0f}  ({total / 60:.1f} cpu minutes"
           + (f"; {unknown} runs printed no cpu_seconds and are not counted)" if unknown else ")"))
+
+    # A run that takes more than half its bench's minutes can time out on a loaded machine.
+    tight = [f"{bench} {run} ({cpu:.0f} s of {benches[bench].get('minutes', math.nan):g} minutes)"
+             for bench, run, _, cpu, _ in table
+             if math.isfinite(cpu) and cpu > 30.0 * benches[bench].get("minutes", math.inf)]
+    if tight:
+        print(f"runtimes: runs over half their minutes: {', '.join(tight)}", file=sys.stderr)
     finished_silent = [f"{bench} {run}" for bench, run, _, cpu, status in table
                        if status.startswith("ok") and not math.isfinite(cpu)]
     if finished_silent:
         print(f"runtimes: runs that finished without printing cpu_seconds: {', '.join(finished_silent)}",
               file=sys.stderr)
-        return 1
-    return 0
+    return total, not finished_silent
+
+
+def main(argv):
+    pairs = argv[1:]
+    if not pairs or len(pairs) % 2:
+        print("usage: python3 -m fastpole.runtimes signoff/NAME.toml build/signoff/NAME [...]", file=sys.stderr)
+        return 2
+    status, grand, runs = 0, 0.0, 0
+    for config, out in zip(pairs[::2], pairs[1::2]):
+        if len(pairs) > 2:
+            print(f"=== {config}")
+        try:
+            benches, _ = load_config(config)
+            table = runtimes(config, out)
+        except (RuntimeTableError, OSError) as error:
+            print(f"runtimes: {error}", file=sys.stderr)
+            status = 1
+            continue
+        total, complete = print_table(table, benches)
+        grand += total
+        runs += len(table)
+        status = status if complete else 1
+    if len(pairs) > 2:
+        print(f"\n{'all':16} {runs:5d} {grand:8.0f}  ({grand / 60:.1f} cpu minutes over "
+              f"{len(pairs) // 2} configurations)")
+    return status
 
 
 if __name__ == "__main__":

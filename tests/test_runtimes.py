@@ -249,3 +249,48 @@ def test_not_a_number_is_no_value(project):
     seconds, status = table(config, out)[("gain", "tt")]
     assert status == "no value: gain_1k"
     assert math.isfinite(seconds)
+
+
+# SEVERAL CONFIGURATIONS
+
+def second_project(tmp_path):
+    (tmp_path / "signoff" / "other.toml").write_text(
+        '[[bench]]\nname = "charge"\ndeck = "benches/charge.sp"\nminutes = 4\n\n'
+        '[[spec]]\nname = "ratio"\nfigure = "charge.ratio"\nmax = 1\n')
+    out = tmp_path / "build" / "signoff" / "other"
+    (out / "spec").mkdir(parents=True)
+    (out / "report.json").write_text(json.dumps({"checks": {"spec": {"items": []}}}))
+    return tmp_path / "signoff" / "other.toml", out
+
+
+def test_configurations_add_up_to_the_whole_run(project, tmp_path, capsys):
+    config, out = project
+    other, other_out = second_project(tmp_path)
+    make_run(out, "gain", "tt", "gain_1k = -9.94" + CLOSED.replace("12.5", "40.0"), 45)
+    make_run(other_out, "charge", "tt", "ratio = 0.002" + CLOSED.replace("12.5", "80.0"), 85)
+    assert runtimes.main(["runtimes", str(config), str(out), str(other), str(other_out)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    totals = [line.split()[1:3] for line in lines if line.startswith("total")]
+    assert totals == [["1", "40"], ["1", "80"]]
+    whole = [line for line in lines if line.startswith("all")]
+    assert whole and whole[0].split()[1:3] == ["2", "120"]
+    assert "2.0 cpu minutes" in whole[0]
+
+
+def test_one_broken_configuration_fails_the_whole_run(project, tmp_path, capsys):
+    config, out = project
+    other, other_out = second_project(tmp_path)
+    make_run(out, "gain", "tt", "gain_1k = -9.94" + CLOSED, 45)
+    (other_out / "report.json").unlink()
+    assert runtimes.main(["runtimes", str(other), str(other_out), str(config), str(out)]) == 1
+    assert runtimes.main(["runtimes", str(config), str(out), str(other)]) == 2
+
+
+def test_run_over_half_its_minutes_is_named(project, capsys):
+    config, out = project
+    make_run(out, "gain", "tt", "gain_1k = -9.94" + CLOSED.replace("12.5", "160.0"), 170)
+    make_run(out, "gain", "slow_cold", "gain_1k = -9.94" + CLOSED.replace("12.5", "140.0"), 150)
+    assert runtimes.main(["runtimes", str(config), str(out)]) == 0
+    warning = capsys.readouterr().err
+    assert "gain tt (160 s of 5 minutes)" in warning
+    assert "slow_cold" not in warning
