@@ -227,24 +227,34 @@ def pole(folder):
     emit("ratio", measure.pole_ratio(tau, clock))
 
 
-def pulse_edges(table, vdig):
-    """Start and end of the one stimulation pulse, on sp (to VDD, sp low) or on sn (to ground,
-    sn high), and the device that gave it: 0 for sp, 1 for sn."""
+def pulse_starts(table, vdig):
+    """Start of each stimulation pulse, with its device: 0 for sp (to VDD, sp low), 1 for sn
+    (to ground, sn high). Also the ends of each device's pulses."""
     t = table["time"]
-    pulses = []
+    starts, ends = [], []
     for device, (signal, active_high) in enumerate((("v(sp)", False), ("v(sn)", True))):
         level = column(table, signal)
-        starts = measure.crossings(t, level, vdig / 2, rising=active_high)
-        ends = measure.crossings(t, level, vdig / 2, rising=not active_high)
-        for begin in starts:
-            later = ends[ends > begin]
-            pulses.append((float(begin), float(later[0]) if later.size else math.nan, device))
-    if len(pulses) != 1:
-        raise measure.MeasureError(f"expected one stimulation pulse on sp or sn, found {len(pulses)}")
-    start, end, device = pulses[0]
-    if not math.isfinite(end):
+        starts += [(float(begin), device) for begin in measure.crossings(t, level, vdig / 2, rising=active_high)]
+        ends.append(measure.crossings(t, level, vdig / 2, rising=not active_high))
+    return starts, ends
+
+
+def pulse_start(table, vdig):
+    """Start and device of the one stimulation pulse, which may run on past the end of the trace."""
+    starts, _ = pulse_starts(table, vdig)
+    if len(starts) != 1:
+        raise measure.MeasureError(f"expected one stimulation pulse on sp or sn, found {len(starts)}")
+    return starts[0]
+
+
+def pulse_edges(table, vdig):
+    """Start and end of the one stimulation pulse, and the device that gave it."""
+    start, device = pulse_start(table, vdig)
+    _, ends = pulse_starts(table, vdig)
+    later = ends[device][ends[device] > start]
+    if later.size == 0:
         raise measure.MeasureError("the stimulation pulse does not end")
-    return start, end, device
+    return start, float(later[0]), device
 
 
 def recovery_fast(folder):
@@ -268,35 +278,52 @@ def recovery_fast(folder):
     emit("error_mv", abs(error) * 1e3)
 
 
+def readout_mean(table, edges, last_edge, periods, readout):
+    """Output mean over the last whole readout periods that end at or before last_edge."""
+    chosen = edges[edges <= last_edge][-(periods + 1):]
+    if chosen.size < periods + 1 or np.any(np.abs(np.diff(chosen) / readout - 1) > 0.1):
+        raise measure.MeasureError("no whole readout periods where the baseline is read")
+    return measure.mean_between(table["time"], table["v(out)"], chosen[0], chosen[-1])
+
+
+def window_lead(table, params, vdig, start):
+    """Window opening before the pulse at start, the readout baseline before that opening, and
+    the fast clock's level over t_lead_mean before the pulse."""
+    t, fast = table["time"], column(table, "v(fast)")
+    column(table, "v(out)")
+    opens = measure.crossings(t, fast, vdig / 2, rising=True)
+    opens = opens[opens < start]
+    if opens.size == 0:
+        raise measure.MeasureError("no window opening before the pulse")
+    edges = clock_edges(table, vdig)
+    baseline = readout_mean(table, edges, opens[-1], int(parameter(params, "baseline_periods")),
+                            parameter(params, "t_readout"))
+    # The period that ends at the pulse edge is left out, since both come from one master edge.
+    lead = edges[(edges >= start - parameter(params, "t_lead_mean")) & (edges <= start)][:-1]
+    if lead.size < 2 or np.any(np.diff(lead) > parameter(params, "t_readout") / 10):
+        raise measure.MeasureError("no fast clock periods before the pulse")
+    return float(opens[-1]), baseline, measure.mean_between(t, table["v(out)"], lead[0], lead[-1])
+
+
 def protocol_figures(folder, vdig):
-    """Pulse and window times, baselines and period means of the protocol run."""
+    """Pulse and window times, baselines, the fast clock's level and period means of the
+    protocol run."""
     params = deck_parameters(folder)
-    periods = int(parameter(params, "baseline_periods"))
-    readout = parameter(params, "t_readout")
     horizon = parameter(params, "horizon")
     table = read_table(folder / "protocol.txt")
     t, vout, fast = table["time"], column(table, "v(out)"), column(table, "v(fast)")
     start, end, device = pulse_edges(table, vdig)
-    opens = measure.crossings(t, fast, vdig / 2, rising=True)
-    opens = opens[opens < start]
+    opened, baseline, lead = window_lead(table, params, vdig, start)
     closes = measure.crossings(t, fast, vdig / 2, rising=False)
     closes = closes[closes > end]
-    if opens.size == 0 or closes.size == 0:
-        raise measure.MeasureError("no window opening before the pulse and closing after it")
+    if closes.size == 0:
+        raise measure.MeasureError("no window closing after the pulse")
     edges = clock_edges(table, vdig)
     _, ends, means = measure.period_means(t, vout, edges)
-
-    # Readout periods are the whole 50 kHz periods; the last ones before the window
-    # give the baseline and the last ones before the horizon show where it went.
-    def readout_span(last_edge):
-        chosen = edges[edges <= last_edge][-(periods + 1):]
-        if chosen.size < periods + 1 or np.any(np.abs(np.diff(chosen) / readout - 1) > 0.1):
-            raise measure.MeasureError("no whole readout periods where the baseline is read")
-        return measure.mean_between(t, vout, chosen[0], chosen[-1])
-
-    return {"start": start, "end": end, "device": device,
-            "open": float(opens[-1]), "close": float(closes[0]),
-            "baseline": readout_span(opens[-1]), "after": readout_span(end + horizon),
+    after = readout_mean(table, edges, end + horizon, int(parameter(params, "baseline_periods")),
+                         parameter(params, "t_readout"))
+    return {"start": start, "end": end, "device": device, "open": opened, "close": float(closes[0]),
+            "baseline": baseline, "after": after, "lead": lead,
             "ends": ends, "means": means, "table": table, "params": params}
 
 
@@ -310,26 +337,36 @@ def protocol(folder):
     late = (ends > run["close"]) & (ends <= end + horizon)
     if not np.any(late):
         raise measure.MeasureError("no readout period after the window closes")
-    # The fast clock's level just before the pulse, against the readout baseline, is the
-    # step that a DC current into x makes when the clock changes.
-    edges = clock_edges(run["table"], vdig)
-    # The period that ends at the pulse edge is left out, since both come from one master edge.
-    lead = edges[(edges >= run["start"] - parameter(params, "t_lead_mean")) & (edges <= run["start"])][:-1]
-    if lead.size < 2:
-        raise measure.MeasureError("no fast clock periods before the pulse")
-    lead_level = measure.mean_between(run["table"]["time"], run["table"]["v(out)"], lead[0], lead[-1])
     accepted, rejected = time_points(folder)
     emit("pulse_us", (end - run["start"]) * 1e6)
     emit("pulse_on_sn", run["device"])
     emit("lead_us", (run["start"] - run["open"]) * 1e6)
     emit("tail_us", (run["close"] - end) * 1e6)
     emit("baseline_mv", (run["baseline"] - vref) * 1e3)
-    emit("lead_step_mv", (lead_level - run["baseline"]) * 1e3)
+    # The fast clock's level just before the pulse, against the readout baseline, is the
+    # step that a DC current into x makes when the clock changes.
+    emit("lead_step_mv", (run["lead"] - run["baseline"]) * 1e3)
     emit("baseline_after_mv", (run["after"] - vref) * 1e3)
     emit("late_peak_mv", float(np.max(np.abs(means[late] - run["baseline"]))) * 1e3)
     emit("accepted_points", accepted)
     emit("rejected_points", rejected)
     emit("recovery_us", recovery * 1e6)
+
+
+def protocol_lead(folder):
+    """The protocol's baseline and fast level from a run that stops once the pulse has begun."""
+    vdig, vref = env_float("SIGNOFF_VDIG"), env_float("SIGNOFF_VREF")
+    params = deck_parameters(folder)
+    table = read_table(folder / "protocol.txt")
+    start, device = pulse_start(table, vdig)
+    opened, baseline, lead = window_lead(table, params, vdig, start)
+    accepted, rejected = time_points(folder)
+    emit("pulse_on_sn", device)
+    emit("lead_us", (start - opened) * 1e6)
+    emit("baseline_mv", (baseline - vref) * 1e3)
+    emit("lead_step_mv", (lead - baseline) * 1e3)
+    emit("accepted_points", accepted)
+    emit("rejected_points", rejected)
 
 
 def noise(folder):
@@ -461,6 +498,7 @@ FIGURES = {
     "pole_fast": pole,
     "recovery_fast": recovery_fast,
     "protocol": protocol,
+    "protocol_lead": protocol_lead,
     "noise": noise,
     "psrr": psrr,
     "psrr_hf": psrr_hf,

@@ -237,6 +237,63 @@ def test_protocol_fails_without_rusage(tmp_path, corner):
         post.protocol(tmp_path)
 
 
+def cut_at(tmp_path, stop):
+    table = post.read_table(tmp_path / "protocol.txt")
+    keep = table["time"] <= stop
+    write(tmp_path / "protocol.txt", {name: values[keep] for name, values in table.items()})
+
+
+@pytest.mark.parametrize("step", [0.0012, -0.0007])
+@pytest.mark.parametrize("cathodic", [False, True])
+def test_protocol_lead_reads_the_step_from_a_cut_run(tmp_path, capsys, corner, step, cathodic):
+    protocol_trace(tmp_path, 0.0, step=step, cathodic=cathodic)
+    cut_at(tmp_path, 0.81e-3)
+    post.protocol_lead(tmp_path)
+    got = figures(capsys.readouterr().out)
+    # The fast level settles with 16 us from 0.7 ms, so the 10 us before the pulse hold
+    # step * (1 - 0.0019) on average.
+    assert got["lead_step_mv"] == pytest.approx(-step * 1e3, rel=0.01)
+    assert got["baseline_mv"] == pytest.approx(-5.0, abs=1e-3)
+    assert got["lead_us"] == pytest.approx(100, abs=0.1)
+    assert got["pulse_on_sn"] == int(cathodic)
+    assert got["accepted_points"] == 212345
+
+
+def test_protocol_lead_agrees_with_the_whole_run(tmp_path, capsys, corner):
+    protocol_trace(tmp_path, -0.1, step=0.002)
+    post.protocol(tmp_path)
+    whole = figures(capsys.readouterr().out)
+    cut_at(tmp_path, 0.85e-3)
+    post.protocol_lead(tmp_path)
+    cut = figures(capsys.readouterr().out)
+    assert cut["lead_step_mv"] == pytest.approx(whole["lead_step_mv"], abs=1e-9)
+    assert cut["baseline_mv"] == pytest.approx(whole["baseline_mv"], abs=1e-9)
+
+
+def test_protocol_lead_fails_without_its_inputs(tmp_path, corner):
+    protocol_trace(tmp_path, 0.0, step=0.001)
+    cut_at(tmp_path, 0.79e-3)
+    with pytest.raises(measure.MeasureError, match="found 0"):
+        post.protocol_lead(tmp_path)
+    protocol_trace(tmp_path, 0.0, step=0.001)
+    table = post.read_table(tmp_path / "protocol.txt")
+    table["v(fast)"] = np.zeros_like(table["time"])
+    write(tmp_path / "protocol.txt", table)
+    with pytest.raises(measure.MeasureError, match="window opening"):
+        post.protocol_lead(tmp_path)
+    del table["v(fast)"]
+    write(tmp_path / "protocol.txt", table)
+    with pytest.raises(measure.MeasureError, match="v\\(fast\\)"):
+        post.protocol_lead(tmp_path)
+    protocol_trace(tmp_path, 0.0, step=0.001)
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 60\n")
+    with pytest.raises(measure.MeasureError, match="rusage"):
+        post.protocol_lead(tmp_path)
+    (tmp_path / "protocol.txt").write_text("time v(out)\n0 0.6\n1e-6 x\n2e-6 0.6\n")
+    with pytest.raises(measure.MeasureError):
+        post.protocol_lead(tmp_path)
+
+
 def test_recovery_fast_error_is_absolute(tmp_path, capsys, corner):
     period = 200e-9
     t = np.arange(0, 160e-6, 20e-9)
