@@ -193,7 +193,7 @@ set x_x1 [expr {($middle - 1) * $pitch + $plate + 1500}]
 set x_x2 [expr {$x_x1 + $strap}]
 set row_y 140000
 set nmos [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.6 l 0.13 nf 1 guard 0 topc 1 botc 0 doports 0]
-set pmos [magic::gencell_makecell sg13g2::sg13_lv_pmos w 0.6 l 0.13 nf 1 guard 0 topc 1 botc 0 doports 0]
+set pmos [magic::gencell_makecell sg13g2::sg13_lv_pmos w 0.35 l 0.13 nf 1 guard 0 topc 1 botc 0 viagate 0 doports 0]
 load scnet
 set devices [list N1 $nmos 199000 P2 $pmos 203000 P4 $pmos 207000 N3 $nmos 211000]
 foreach {name cell x} $devices {
@@ -203,13 +203,28 @@ foreach {name cell x} $devices {
     set at($name) $x
 }
 
+# At 0.35 um the generator puts the gate via 0.2 um from the source and drain vias (V1.b) and
+# leaves 0.063 um2 of Metal1 on each of them (M1.d). The PMOS are therefore generated without a
+# gate via, which is placed above the gate contact as on the 0.6 um NMOS, and their source and
+# drain Metal1 is extended 0.13 um down.
+foreach name {P2 P4} {
+    set x $at($name)
+    rect m1 [expr {$x - 215}] [expr {$row_y + 220}] [expr {$x + 215}] [expr {$row_y + 530}]
+    rect via1 [expr {$x - 100}] [expr {$row_y + 325}] [expr {$x + 100}] [expr {$row_y + 525}]
+    foreach side {-1 1} {
+        set inner [expr {$x + $side * 105}]
+        set outer [expr {$x + $side * 405}]
+        rect m1 [expr {min($inner, $outer)}] [expr {$row_y - 330}] [expr {max($inner, $outer)}] [expr {$row_y + 10}]
+    }
+}
+
 # Exit straps, x on TopMetal1 and out on Metal5
 set stack_y 135600
 rect m6 $x_x1 [expr {2 * $pitch + 16000}] $x_x2 [expr {$stack_y + 900}]
 rect m5 $out_x1 $out_bus_low $out_x2 [expr {$stack_y + 400}]
 
 # Cs, bottom plate west to the vref port
-set cs_mim 3550                                 ;# MIM part of Cs: with the switches and extracted wiring 25.1 fF effective
+set cs_mim 3550                                 ;# MIM part of Cs: with the switches and extracted wiring 25.6 fF effective at tt
 set cs_center [expr {$middle * $pitch + 13180}]  ;# between the x and out exits
 set cs_x [expr {($cs_center - $cs_mim / 2) / 5 * 5}]
 set cs_y 129000
@@ -221,8 +236,8 @@ set vref_x 181000
 rect m5 $vref_x $cs_y [expr {$cs_x - $surround}] [expr {$cs_y + 2000}]
 
 # Source and drain stubs, drawn apart and down to Metal3 buses
-set pad_low [expr {$row_y - 260}]
-set pad_high [expr {$row_y - 60}]
+set pad_low [expr {$row_y - 240}]                ;# inside the pads of both devices
+set pad_high [expr {$row_y - 40}]
 set cs_bus [list [expr {$row_y - 2600}] [expr {$row_y - 2200}]]
 set side_bus [list [expr {$row_y - 4600}] [expr {$row_y - 4200}]]
 set spread 1100
@@ -272,16 +287,28 @@ rect m3 [expr {$at(P2) - 1000}] $vdd_y 226000 [expr {$vdd_y + 400}]
 rect m3 194600 $vss_y [expr {$at(N3) + 2500}] [expr {$vss_y + 400}]
 # One ptap beside each NMOS, one ntap between the PMOS in a shared well
 rect nwell [expr {$at(P2) - 1400}] [expr {$row_y - 1400}] [expr {$at(P4) + 1400}] [expr {$row_y + 1400}]
-set taps [list psd psc [expr {$at(N1) - 2000}] vss_y nsd nsc [expr {($at(P2) + $at(P4)) / 2}] vdd_y \
-              psd psc [expr {$at(N3) + 2000}] vss_y]
-foreach {diffusion contact x supply} $taps {
-    set y [set $supply]
+set taps [list psd psc [expr {$at(N1) - 2000}] psd psc [expr {$at(N3) + 2000}] nsd nsc [expr {($at(P2) + $at(P4)) / 2}]]
+foreach {diffusion contact x} $taps {
     rect $diffusion [expr {$x - 400}] [expr {$row_y - 1000}] [expr {$x + 400}] [expr {$row_y + 1000}]
     rect $contact [expr {$x - 300}] [expr {$row_y - 900}] [expr {$x + 300}] [expr {$row_y + 900}]
-    rect m1 [expr {$x - 300}] $row_y [expr {$x + 300}] [expr {$y + 500}]
-    rect via1 [expr {$x - 150}] $y [expr {$x + 150}] [expr {$y + 500}]
-    rect via2 [expr {$x - 150}] $y [expr {$x + 150}] [expr {$y + 500}]
 }
+foreach x [list [expr {$at(N1) - 2000}] [expr {$at(N3) + 2000}]] {
+    rect m1 [expr {$x - 300}] $row_y [expr {$x + 300}] [expr {$vss_y + 500}]
+    rect via1 [expr {$x - 150}] $vss_y [expr {$x + 150}] [expr {$vss_y + 500}]
+    rect via2 [expr {$x - 150}] $vss_y [expr {$x + 150}] [expr {$vss_y + 500}]
+}
+
+# The n-well goes to vref on Metal4, down to the vref strap west of Cs. It passes above the
+# cs stack and below the switch row, so it crosses only the Metal3 buses.
+set tap_x [expr {($at(P2) + $at(P4)) / 2}]
+rect m1 [expr {$tap_x - 300}] 138300 [expr {$tap_x + 300}] $row_y
+rect via1 [expr {$tap_x - 150}] 138300 [expr {$tap_x + 150}] 138800
+rect via2 [expr {$tap_x - 150}] 138300 [expr {$tap_x + 150}] 138800
+rect via3 [expr {$tap_x - 400}] 138200 [expr {$tap_x + 400}] 139000
+rect m4 [expr {$tap_x - 200}] 135800 [expr {$tap_x + 200}] 138200
+rect m4 201800 135800 [expr {$tap_x + 200}] 136200
+rect m4 201800 130400 202200 136200
+rect via4 201600 129600 202400 130400
 # vss drops on Metal4 to the ring dummy under the switch block
 rect via3 194600 $vss_y 195000 [expr {$vss_y + 400}]
 rect m4 194600 122000 195000 [expr {$vss_y + 400}]
@@ -289,9 +316,9 @@ rect via4 194600 122360 195000 122760
 
 # Gates up to the block's north edge
 set gate_top 150000
-foreach name {N1 P2 P4 N3} {
+foreach {name contact} {N1 525 P2 280 P4 280 N3 525} {
     set x $at($name)
-    rect m2 [expr {$x - 100}] [expr {$row_y + 525}] [expr {$x + 100}] $gate_top
+    rect m2 [expr {$x - 100}] [expr {$row_y + $contact}] [expr {$x + 100}] $gate_top
 }
 
 # PORTS

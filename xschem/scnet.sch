@@ -99,20 +99,22 @@ C {lab_pin.sym} -140 -70 0 1 {name=l56 lab=x}
 C {lab_pin.sym} -180 -40 0 0 {name=l57 lab=ph1}
 C {lab_pin.sym} -140 -10 0 1 {name=l58 lab=cs}
 C {lab_pin.sym} -140 -40 0 1 {name=l59 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 -40 0 0 {name=M2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 -40 0 0 {name=M2 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -10 0 1 {name=l60 lab=x}
 C {lab_pin.sym} 20 -40 0 0 {name=l61 lab=ph1b}
 C {lab_pin.sym} 60 -70 0 1 {name=l62 lab=cs}
-C {lab_pin.sym} 60 -40 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 60 -40 0 1 {name=l63 lab=vref}
 T {S2, phase 2} 300 -130 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 -40 0 0 {name=M3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -70 0 1 {name=l64 lab=cs}
 C {lab_pin.sym} 320 -40 0 0 {name=l65 lab=ph2}
 C {lab_pin.sym} 360 -10 0 1 {name=l66 lab=out}
 C {lab_pin.sym} 360 -40 0 1 {name=l67 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 -40 0 0 {name=M4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -40 0 0 {name=M4 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 560 -10 0 1 {name=l68 lab=cs}
 C {lab_pin.sym} 520 -40 0 0 {name=l69 lab=ph2b}
 C {lab_pin.sym} 560 -70 0 1 {name=l70 lab=out}
-C {lab_pin.sym} 560 -40 0 1 {name=l71 lab=vdd}
-T {W for at most 0.2 MOhm at mid-rail at slow_cold, channel charge under 1 fF of Cs at fast_hot} -200 20 0 0 0.25 0.25 {}
+C {lab_pin.sym} 560 -40 0 1 {name=l71 lab=vref}
+T {W for at most 0.2 MOhm at mid-rail at slow_cold, channel charge under 1 fF of Cs at fast_hot.
+The PMOS tunnel two to four times an NMOS's gate current into x, so they are narrower. They share an
+n-well on vref, where their junctions at x carry no current.} -200 20 0 0 0.25 0.25 {}
