@@ -40,13 +40,13 @@ C {lab_pin.sym} 1020 0 0 0 {name=p24 lab=vbn}
 C {lab_pin.sym} 1060 30 0 1 {name=p25 lab=vss}
 C {lab_pin.sym} 1060 0 0 1 {name=p26 lab=vss}
 T {matches MN1} 1000 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MNC1 l=1u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MNC1 l=1u w=7.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=p27 lab=m3}
 C {lab_pin.sym} -20 220 0 0 {name=p28 lab=vcn}
 C {lab_pin.sym} 20 250 0 1 {name=p29 lab=d1}
 C {lab_pin.sym} 20 220 0 1 {name=p30 lab=d1}
-T {own p-well on d1, so d1 = vref - 2 Vgs holds at any vref; 7.2u sets the null at ff} -40 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=MNC2 l=1u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {own p-well on d1, so d1 = vref - 2 Vgs holds at any vref; 7.6u balances ff against tt once the switches leak less} -40 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=MNC2 l=1u w=7.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 190 0 1 {name=p31 lab=o1}
 C {lab_pin.sym} 240 220 0 0 {name=p32 lab=vcn}
 C {lab_pin.sym} 280 250 0 1 {name=p33 lab=d2}
