@@ -155,3 +155,9 @@ Model's pole run stalled at ss hot
 
 Noise bench's operating point at fs, 1.2 V, 0 C
   The 45-point grid of `make crossings` stopped at fs, 1.2 V, 0 C, where the noise bench's first operating point ended in NaN at every node after dynamic gmin stepping, true gmin stepping, source stepping and the transient start, while its second set-up at abstol 1e-16 A converged (1.75 pA). At that point reltol 1e-4, gmin 1e-15, a nodeset at vref on in, x and out, or 1000 Newton iterations before the aids start (itl1) each converge, with 1.73 to 1.79 pA, while more source or gmin steps, or itl1 = 500, do not. The deck now sets itl1 = 1000, and the grid runs through at all 45 points with the same figures as before, to the last printed digit, at the other 44.
+
+Switch junctions hid the null's error
+  With the PMOS of S1 and S2 in an n-well on vdd, their junctions at x and at the Cs node were reverse biased by vdd - vref and leaked into x. At tt, 1.32 V, 70 C they carried 0.87 pA of the 1.64 pA into x (noise bench, scnet extracted). That part grows with temperature and does not follow the pair's gate current, so it hid part of the null's error: with S1's bodies on vref the current moved by -1.1 to -1.3 pA at typical_hot, fast_hot and the two skewed corners. The PMOS now share an n-well on vref, where their junctions at x sit at zero bias, and they are 0.35 um wide instead of 0.6 um, since even at 0.35 um S1's PMOS gate puts more tunnelling current into x than its 0.6 um NMOS gate (-0.40 against +0.16 pA at tt, ix_split bench on the schematic). The fold cascodes MNC1 and MNC2 went from 7.2u to 7.6u to centre the null again. On the schematic the noise bench reads 0.28, 0.57, -0.80, -0.56 and 0.29 pA at tt, slow_cold, fast_hot, fast_hot_low and typical_hot, and the step bench 0.62, 0.51, -0.21, 0.07 and 0.58 mV. With scnet extracted the step bench reads 0.58 mV at tt and at typical_hot. With out above vref the well is forward biased from out, and in phase 2 from the Cs node as well. At fast_hot, with out at VDD - 0.1 V, the well carries 4.7 nA in phase 2 and 1.6 nA in phase 1 (extracted scnet alone, a .dc deck outside signoff).
+
+Switch PMOS contacts at 0.35 um
+  With the PMOS of S1 and S2 drawn at 0.35 um, KLayout reported V1.b and M2.b between each PMOS's gate via and its source and drain vias, which the kit's generator placed 0.2 um apart at this width, and M1.d on the source and drain Metal1 (0.063 um2 against 0.09 um2). The PMOS are now generated without a gate via. The via is drawn above the gate contact, as the generator places it on the 0.6 um NMOS, and the source and drain Metal1 reaches 0.13 um further down. `signoff run signoff/scnet.toml` passes, with charge_pole_ratio from 1.9874e-3 (slow_cold) to 2.0978e-3 (fast_hot) and 2.0403e-3 at tt.
