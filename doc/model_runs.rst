@@ -189,6 +189,123 @@ typical_hot has the least margin: the pulse to VDD fails there, since its late p
 
 With the pulse to VDD, typical_hot passes only at the low end of the spread, with 0.08 mV left on the late peak, so on this amplifier the recovery row misses there whatever the mismatch. The pulse to ground passes over the whole spread. ``make margin RUN=FOLDER`` repeats these runs from any folder that holds the model bench at the five corners and the row's samples, such as a sign-off run (``make margin RUN=build``) or ``signoff sim signoff/fastpole.toml model noise --samples 10 --out FOLDER``. It prints both tables and the corner with the least margin, which it takes as the smaller of the recovery and late peak margins, each as a share of its limit, over both polarities. It fails when the samples ran at another corner.
 
+Budget of the current into x
+----------------------------
+
+The late peak after the window closes is the electrode's residue plus about 0.8 of the baseline step, so the current into x, which sets the step, has a budget. We ran the model bench at typical_hot and fast_hot on the channel with S1 and S2 on a vref well (``signoff sim signoff/fastpole.toml model --corner C --samples 0``, scnet extracted, by hand outside CI), then the model on those block runs with the operating point's current forced (``python3 -m fastpole.model --reuse FOLDER --set ix_pa=I --set polarity=P``). The clocked part stays as each corner's step run gave it (+0.30 pA at typical_hot, +0.25 pA at fast_hot), so the step column is the model's baseline step with that part included. As run, the operating point reads +0.45 pA at typical_hot and -0.27 pA at fast_hot, and the model recovers at 425.8 and 415.4 us with the pulse to VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ix_pa forced (pA)
+     - Model step (mV)
+     - Polarity 0: recovery (us) / late peak (mV)
+     - Polarity 1: recovery (us) / late peak (mV)
+   * - typical_hot
+     - -1.6
+     - -1.00
+     - 410.2 / 8.43
+     - 920.0 / 10.08
+   * - typical_hot
+     - -1.4
+     - -0.84
+     - 411.6 / 8.56
+     - 428.6 / 9.95
+   * - typical_hot
+     - -1.2
+     - -0.69
+     - 413.0 / 8.69
+     - 427.0 / 9.82
+   * - typical_hot
+     - -0.8
+     - -0.38
+     - 416.0 / 8.94
+     - 423.6 / 9.56
+   * - typical_hot
+     - -0.4
+     - -0.07
+     - 419.0 / 9.20
+     - 420.4 / 9.31
+   * - typical_hot
+     - +0.0
+     - +0.23
+     - 422.2 / 9.45
+     - 417.4 / 9.05
+   * - typical_hot
+     - +0.4
+     - +0.54
+     - 425.4 / 9.71
+     - 414.4 / 8.80
+   * - typical_hot
+     - +0.8
+     - +0.85
+     - 428.8 / 9.97
+     - 411.4 / 8.55
+   * - typical_hot
+     - +1.0
+     - +1.00
+     - 940.0 / 10.09
+     - 410.0 / 8.42
+   * - typical_hot
+     - +1.2
+     - +1.16
+     - 960.0 / 10.22
+     - 408.6 / 8.29
+   * - fast_hot
+     - -1.6
+     - -1.12
+     - 404.8 / 8.12
+     - 427.4 / 9.95
+   * - fast_hot
+     - -1.4
+     - -0.95
+     - 406.4 / 8.26
+     - 425.6 / 9.82
+   * - fast_hot
+     - -1.2
+     - -0.79
+     - 408.0 / 8.39
+     - 423.8 / 9.68
+   * - fast_hot
+     - -0.8
+     - -0.46
+     - 411.2 / 8.67
+     - 420.2 / 9.40
+   * - fast_hot
+     - -0.4
+     - -0.12
+     - 414.4 / 8.94
+     - 416.8 / 9.13
+   * - fast_hot
+     - +0.0
+     - +0.21
+     - 417.8 / 9.21
+     - 413.4 / 8.85
+   * - fast_hot
+     - +0.4
+     - +0.54
+     - 421.2 / 9.49
+     - 410.2 / 8.58
+   * - fast_hot
+     - +0.8
+     - +0.87
+     - 424.8 / 9.76
+     - 407.0 / 8.31
+   * - fast_hot
+     - +1.0
+     - +1.04
+     - 426.6 / 9.90
+     - 405.4 / 8.18
+   * - fast_hot
+     - +1.2
+     - +1.20
+     - 900.0 / 10.04
+     - 404.0 / 8.04
+
+A positive step adds to the late peak after a pulse to VDD and a negative one after a pulse to ground, so each sign of the budget is set by one polarity. The model recovers with a step from -0.84 to +0.85 mV at typical_hot and from -1.12 to +1.04 mV at fast_hot. Past that the late peak crosses 10 mV and recovery jumps to 900 us or more. In the operating point's current, with the clocked part as it is, that is -1.4 to +0.8 pA at typical_hot and -1.6 to +1.0 pA at fast_hot. The rows baseline_step and input_current (and input_current_mismatch) hold 0.7 mV and 0.7 pA either way, which leaves 0.14 mV and 0.1 pA to the nearest edge at typical_hot.
+
+
 Budget-case runs
 ----------------
 
