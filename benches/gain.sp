@@ -6,8 +6,8 @@ Eskar-Fastpole mid-band gain, 50 kHz clock
 * TIMING
 * Both tones are read over cycles periods of f_low from t_measure, as the difference from the
 * quiet second run, which starts and drifts the same way.
-.param f_low=1k f_high=10k t_measure=1m cycles=1 t_clock=20u t_stop=2.01m
-.param tone=1m
+.param f_low=1k f_high=10k t_measure=0.4m cycles=1 t_clock=20u t_stop=1.41m
+.param tone=1m r_readout=800Meg
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -16,9 +16,10 @@ vdig vdig 0 {vdig}
 vmid mid 0 {vref}
 
 * TONES AT THE BATH
-* Cosine starts keep the 100 Hz pole's start-up transient near 1% of the 1 kHz tone.
-vtone1 tone1 mid sin(0 {tone} {f_low} 0 0 90)
-vtone2 bath tone1 sin(0 {tone} {f_high} 0 0 90)
+* Each tone starts at -atan(100 Hz / f), where the response behind the 100 Hz pole starts on
+* its steady waveform, so nothing decays into the window and it can open at 0.4 ms.
+vtone1 tone1 mid sin(0 {tone} {f_low} 0 0 -5.71)
+vtone2 bath tone1 sin(0 {tone} {f_high} 0 0 -0.573)
 
 * CLOCK
 vck ckin 0 pulse(0 {vdig} {t_clock/2} 1n 1n {t_clock/2-1n} {t_clock})
@@ -36,7 +37,11 @@ xelectrode bath in electrode
 rref mid vref 10k
 xdut in out vref ck sp sn en vdd vss fastpole
 cload out vss 1p
-.ic v(out)={vref} v(xdut.x)={vref} v(in)={vref}
+
+* SETTLED START
+* The operating point is solved with the readout resistor across C2, so readout starts
+* settled. The source carries no current once the transient has begun.
+bsettle xdut.x out i = (v(xdut.x) - v(out)) / {r_readout} * (time > 0 ? 0 : 1)
 
 .tran 0.2u {t_stop}
 
