@@ -22,13 +22,12 @@ vbath bath mid 0
 
 * SEQUENCER
 vclk clk 0 pulse(0 {vdig} 100n 1n 1n 99n 200n)
-vrst rst_in 0 pwl(0 0 1u 0 1.001u {vdig})
-vstim stim_in 0 pwl(0 0 {t_stim} 0 {t_stim+1n} {vdig})
+* Its inputs come straight from their sources, since the input bridge draws no current and
+* three kit buffers in front of it cost 10% of every time point.
+vrst rst_n 0 pwl(0 0 1u 0 1.001u {vdig})
+vstim stim 0 pwl(0 0 {t_stim} 0 {t_stim+1n} {vdig})
 vpolarity polarity 0 0
-vhold hold_in 0 {vdig}
-xrst rst_in rst_n vdig vss driver
-xstim stim_in stim vdig vss driver
-xhold hold_in fast_hold vdig vss driver
+vhold fast_hold 0 {vdig}
 xseq clk rst_n stim polarity fast_hold ck sp sn en fast busy vdig vss seqdrive lead={lead} pulse={pulse} tail=600 written=2u
 
 * CHANNEL
