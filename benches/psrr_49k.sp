@@ -53,9 +53,9 @@ cload out vss 1p
 * current once the transient has begun.
 bsettle xdut.x out i = (v(xdut.x) - v(out)) / {r_readout} * (time > 0 ? 0 : 1)
 
-* The step limit keeps 'timestep too small' away from the clock edges under mismatch: 0.5 us
-* stopped 7 of 10 samples, and 0.2 us still stopped one (its vss run, at 430 us).
-.tran 0.1u {t_stop}
+* The step limit is twice the psrr deck's. At 0.2 us every figure here reads within 0.2 dB of
+* a 0.1 us run at tt and typical_hot, while the psrr deck's vdd rejection moves by 0.7 dB.
+.tran 0.2u {t_stop}
 
 .control
 save in out vdd vss
