@@ -120,6 +120,41 @@ At fast_hot_low the transistor protocol (``make protocol CORNER=fast_hot_low``, 
 
 The transistor pole_fast bench at fast_hot reads 2.110e-3, against the model's 2.106e-3 with the loop.
 
+Protocol deck against its tight copy
+------------------------------------
+
+The protocol deck now runs at reltol 1e-3 with chgtol 1e-17 and trtol 100. Its copy at trapezoidal reltol 1e-5 and trtol 7 is the reference for the fast level and the baseline, and both must agree within 0.3 mV. ``make protocol_agreement CORNER=X`` runs the two side by side (``signoff sim signoff/fastpole.toml protocol_lead protocol_tight --corner X --at t_stop=182u -j 2``), each stopped 2 us into the pulse. These are transistor runs of the whole channel with the sequencer in d_cosim, the cells on their schematics and the scnet array extracted from its layout, made by hand outside CI on the circuit as committed with this section. The baseline is the readout output less vref, and the lead step is the fast level over the last 10 us before the pulse less that baseline.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Baseline, deck / tight (mV)
+     - Lead step, deck / tight (mV)
+     - Lead step difference (mV)
+     - Processor time, deck / tight (s)
+     - Accepted points, deck / tight
+   * - tt
+     - -0.416 / -0.422
+     - 0.488 / 0.415
+     - +0.073
+     - 99.7 / 432.3
+     - 36,470 / 170,189
+   * - typical_hot
+     - -0.810 / -0.858
+     - 1.047 / 0.846
+     - +0.200
+     - 102.3 / 439.5
+     - 37,760 / 171,288
+   * - fast_hot_low
+     - -0.569 / -0.561
+     - 0.384 / 0.569
+     - -0.185
+     - 96.0 / 430.2
+     - 37,045 / 159,524
+
+Every figure agrees within 0.3 mV, and the largest difference is the lead step at typical_hot, 0.20 mV, so the deck stays as it is. Each pair of runs took about 7.3 minutes of wall time on two cores.
+
 Pulse to ground and the corner with the least margin
 ----------------------------------------------------
 
