@@ -299,8 +299,9 @@ def window_lead(table, params, vdig, start):
     baseline = readout_mean(table, edges, opens[-1], int(parameter(params, "baseline_periods")),
                             parameter(params, "t_readout"))
     # The period that ends at the pulse edge is left out, since both come from one master edge.
+    # A period under half the readout period counts as fast, which keeps a slow fast clock too.
     lead = edges[(edges >= start - parameter(params, "t_lead_mean")) & (edges <= start)][:-1]
-    if lead.size < 2 or np.any(np.diff(lead) > parameter(params, "t_readout") / 10):
+    if lead.size < 2 or np.any(np.diff(lead) > parameter(params, "t_readout") / 2):
         raise measure.MeasureError("no fast clock periods before the pulse")
     return float(opens[-1]), baseline, measure.mean_between(t, table["v(out)"], lead[0], lead[-1])
 
