@@ -151,7 +151,7 @@ Step deck stalled at slow_cold
   The step bench at slow_cold stopped 10 us into the 5 MHz clock with 'timestep too small' in a deep n-well diode of the amplifier's isolated p-wells, with 1 ns clock edges. The deck's edges now take 2 ns, as the pole decks' do, and it runs through at every corner (0.43 mV at slow_cold in the CI run that the README names).
 
 Model's pole run stalled at ss hot
-  The model bench gave no figure at ss, 1.32 V, 70 C, since its pole block run stopped at 630.0 us with 'timestep too small' (step 2.5e-19 s, 1,313 iterations on the last time point) in douter, the diode from the deep n-well to the substrate in isolbox xota.xdw1. The stop falls at the start of a rising edge of the 50 kHz clock, while d1, the node on that diode, sits still at 0.2739 V, so the stall is the solver's rather than the circuit's. The point moves with every setting of the deck: with 1 ns edges the run stops at 2.19 ms, also at a rising edge and in the same diode, while 4 ns edges, a 0.1 us step limit and trapezoidal integration each run through. The two Gear runs read a transistor pole ratio of 1.9965e-3 and 1.9961e-3 and take 75 s and 81 s, while trapezoidal integration reads 1.9900e-3, 0.3% lower. The run now takes 4 ns edges, which moves the ratio at tt from 2.0440e-3 to 2.0414e-3 and at slow_cold from 1.9895e-3 to 1.9873e-3, and it runs through at SWEEP_COUNT points of the grid of process, supply and temperature (a copy of the deck with each point's models, outside signoff). The channel's own pole decks run through at ss, 1.32 V, 70 C with their 2 ns and 1 ns edges (1.9957e-3 and 1.9777e-3), and the model bench runs at the grid's worst points in `make crossings`.
+  The model bench gave no figure at ss, 1.32 V, 70 C, since its pole block run stopped at 630.0 us with 'timestep too small' (step 2.5e-19 s, 1,313 iterations on the last time point) in douter, the diode from the deep n-well to the substrate in isolbox xota.xdw1. The stop falls at the start of a rising edge of the 50 kHz clock, while d1, the node on that diode, sits still at 0.2739 V, so the stall is the solver's rather than the circuit's. The point moves with every setting of the deck: with 1 ns edges the run stops at 2.19 ms, also at a rising edge and in the same diode, while 4 ns edges, a 0.1 us step limit and trapezoidal integration each run through. The two Gear runs read a transistor pole ratio of 1.9965e-3 and 1.9961e-3 and take 75 s and 81 s, while trapezoidal integration reads 1.9900e-3, 0.3% lower. The run now takes 4 ns edges, which moves the ratio at tt from 2.0440e-3 to 2.0414e-3 and at slow_cold from 1.9895e-3 to 1.9873e-3. The channel's own pole decks run through at ss, 1.32 V, 70 C with their 2 ns and 1 ns edges (1.9957e-3 and 1.9777e-3), and the model bench runs at the grid's worst points in `make crossings`.
 
 Noise bench's operating point at fs, 1.2 V, 0 C
   The 45-point grid of `make crossings` stopped at fs, 1.2 V, 0 C, where the noise bench's first operating point ended in NaN at every node after dynamic gmin stepping, true gmin stepping, source stepping and the transient start, while its second set-up at abstol 1e-16 A converged (1.75 pA). At that point reltol 1e-4, gmin 1e-15, a nodeset at vref on in, x and out, or 1000 Newton iterations before the aids start (itl1) each converge, with 1.73 to 1.79 pA, while more source or gmin steps, or itl1 = 500, do not. The deck now sets itl1 = 1000, and the grid runs through at all 45 points with the same figures as before, to the last printed digit, at the other 44.
@@ -161,3 +161,9 @@ Switch junctions hid the null's error
 
 Switch PMOS contacts at 0.35 um
   With the PMOS of S1 and S2 drawn at 0.35 um, KLayout reported V1.b and M2.b between each PMOS's gate via and its source and drain vias, which the kit's generator placed 0.2 um apart at this width, and M1.d on the source and drain Metal1 (0.063 um2 against 0.09 um2). The PMOS are now generated without a gate via. The via is drawn above the gate contact, as the generator places it on the 0.6 um NMOS, and the source and drain Metal1 reaches 0.13 um further down. `signoff run signoff/scnet.toml` passes, with charge_pole_ratio from 1.9874e-3 (slow_cold) to 2.0978e-3 (fast_hot) and 2.0403e-3 at tt.
+
+Recovery lost at high supply and heat
+  At tt, 1.32 V, 70 C the model read 980 us with a late peak of 10.25 mV, while the current into x (+1.64 pA) and the step (1.20 mV) met rows of 2 pA and 1.6 mV. The late peak is the electrode's residue plus about 0.8 of the step, so those rows allowed more step than recovery leaves. With the current into x forced, the model recovers with a step from -0.84 to +0.85 mV at typical_hot and from -1.12 to +1.04 mV at fast_hot, for the pulse of either polarity (doc/model_runs.rst, "Budget of the current into x"). The switches now sit on a vref well (above), the rows hold 0.7 pA and 0.7 mV, and the model at typical_hot reads 425.8 us with a late peak of 9.74 mV (model bench, scnet extracted, by hand before the CI run).
+
+Clocked leak in scnet at fs and high supply
+  At fs, 1.32 V, 70 C the step bench reads -10.94 mV where the operating point's +2.57 pA accounts for +1.96 mV, and its 50 kHz level is still drifting by 1.2 mV over the fit. The model's scnet block run shows why: at 50 kHz the network loses 0.30 fC a cycle (-15 pA), at fs, 1.2 V too, against 0.003 fC at tt, while at 5 MHz it loses 0.003 fC at fs. Held in either phase with x and out 50 mV either side of vref, the network's static currents stay under 1.4 pA at fs, sf and tt (extracted scnet alone, a .op deck outside signoff), so the leak lives in the switching and not in the operating point. At fs, 1.08 V it is absent (step 1.83 mV). Its cause is not yet found, and it stands in signoff/pending with the rest of the skewed processes (input_current_skewed).
