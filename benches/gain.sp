@@ -6,7 +6,7 @@ Eskar-Fastpole mid-band gain, 50 kHz clock
 * TIMING
 * Both tones are read over cycles periods of f_low from t_measure, as the difference from the
 * quiet second run, which starts and drifts the same way.
-.param f_low=1k f_high=10k t_measure=0.4m cycles=1 t_clock=20u t_stop=1.41m
+.param f_low=1k f_high=10k t_measure=0.2m cycles=1 t_clock=20u t_stop=1.21m
 .param tone=1m r_readout=800Meg
 
 * SUPPLIES
@@ -17,7 +17,8 @@ vmid mid 0 {vref}
 
 * TONES AT THE BATH
 * Each tone starts at -atan(100 Hz / f), where the response behind the 100 Hz pole starts on
-* its steady waveform, so nothing decays into the window and it can open at 0.4 ms.
+* its steady waveform. Windows opening from 0.1 to 0.4 ms read gain_1k at tt within 0.13% of
+* each other, so the window opens at 0.2 ms.
 vtone1 tone1 mid sin(0 {tone} {f_low} 0 0 -5.71)
 vtone2 bath tone1 sin(0 {tone} {f_high} 0 0 -0.573)
 
