@@ -6,8 +6,10 @@ Eskar-Fastpole baseline step between the readout and fast clocks
 * TIMING
 * Readout runs from the settled operating point until t_fast, then the 5 MHz clock runs to
 * t_stop. Each level is fitted with its own pole's time constant held, from the readout
-* periods after t_skip and the fast periods after t_fast_skip.
-.param t_skip=20u t_fast=200u t_fast_skip=2u t_stop=220u r_readout=800Meg
+* periods after t_skip and the fast periods after t_fast_skip. The fast periods hold nine
+* time points in ten, so the run stops 10 us after the change, where the step reads within
+* 5 uV of a stop at 20 us at every corner.
+.param t_skip=20u t_fast=200u t_fast_skip=2u t_stop=210u r_readout=800Meg
 .param tau_slow=1.56m tau_fast=15.5u
 
 * SUPPLIES
