@@ -7,7 +7,9 @@ Eskar-Fastpole output offset at both clocks
 * Readout runs from the settled operating point until t_fast, then the 5 MHz clock settles
 * with its 16 us time constant. Each level is the final value of a fit to the period means,
 * with the time constant held, from t_skip after the start and t_fast_skip after the change.
-.param t_skip=40u t_fast=220u t_stop=260u t_fast_skip=10u tau=1.6m tau_fast=16u r_readout=800Meg
+* The fast periods hold nine time points in ten, so the run stops 30 us after the change,
+* where every mismatch sample at tt reads vos_fast within 16 uV of a stop at 40 us.
+.param t_skip=40u t_fast=220u t_stop=250u t_fast_skip=10u tau=1.6m tau_fast=16u r_readout=800Meg
 
 * SUPPLIES
 vdd vdd 0 {vdd}
