@@ -300,7 +300,7 @@ def window_lead(table, params, vdig, start):
                             parameter(params, "t_readout"))
     # The period that ends at the pulse edge is left out, since both come from one master edge.
     lead = edges[(edges >= start - parameter(params, "t_lead_mean")) & (edges <= start)][:-1]
-    if lead.size < 2 or np.any(np.diff(lead) > parameter(params, "t_readout") / 10):
+    if lead.size < 2 or np.any(np.diff(lead) > parameter(params, "t_readout") / 2):
         raise measure.MeasureError("no fast clock periods before the pulse")
     return float(opens[-1]), baseline, measure.mean_between(t, table["v(out)"], lead[0], lead[-1])
 
