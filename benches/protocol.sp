@@ -6,11 +6,13 @@ Eskar-Fastpole 200 us stimulation protocol with its fast-mode window
 
 * The fast clock's level hangs on a few aC per period on x, which the switches' turn-off edges
 * share out. At the default chgtol of 10 fC the truncation check allowed reltol times that on
-* every small charge, and the level at fast_hot_low read 1.8 mV away from the tight copy
-* (protocol_tight.sp). chgtol 1e-17 brings it within 0.2 mV, and trtol 100 pays for the extra
-* points at the edges. chgtol 1e-18 stopped at tt with 'timestep too small' in a deep n-well
-* diode. xtrtol keeps trtol with the XSPICE instances, which ngspice would cut to 1 otherwise.
-.options reltol=1e-3 chgtol=1e-17 trtol=100 xtrtol=100 method=trap
+* every small charge, and the level at fast_hot_low read 0.9 mV away from the tight copy
+* (protocol_tight.sp). chgtol 1e-17 brings it within 0.25 mV, and trtol 100 pays for the extra
+* points at the edges. Gear integration is used because trapezoidal runs at chgtol 1e-17 stop
+* with 'timestep too small' in the deep n-well diodes of the amplifier's isolated p-wells (with
+* xmu 0.4 or 0.45, trtol 30 or 100), and chgtol 1e-16 puts the level 0.4 mV off. xtrtol keeps
+* trtol with the XSPICE instances, which ngspice would cut to 1 otherwise.
+.options reltol=1e-3 chgtol=1e-17 trtol=100 xtrtol=100 method=gear
 
 * TIMING
 * The window opens about 0.6 us after t_stim and the pulse 100 us later. The baseline is

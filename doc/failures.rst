@@ -167,3 +167,6 @@ Recovery lost at high supply and heat
 
 Clocked leak in scnet at fs and high supply
   At fs, 1.32 V, 70 C the step bench reads -10.94 mV where the operating point's +2.57 pA accounts for +1.96 mV, and its 50 kHz level is still drifting by 1.2 mV over the fit. The model's scnet block run shows why: at 50 kHz the network loses 0.30 fC a cycle (-15 pA), at fs, 1.2 V too, against 0.003 fC at tt, while at 5 MHz it loses 0.003 fC at fs. Held in either phase with x and out 50 mV either side of vref, the network's static currents stay under 1.4 pA at fs, sf and tt (extracted scnet alone, a .op deck outside signoff), so the leak lives in the switching and not in the operating point. At fs, 1.08 V it is absent (step 1.83 mV). Its cause is not yet found, and it stands in signoff/pending with the rest of the skewed processes (input_current_skewed).
+
+Protocol deck stopped in the deep n-well diodes
+  With S1 and S2 on their vref well, the protocol deck at trapezoidal integration and chgtol 1e-17 stopped at tt, 90 us into the run, with 'timestep too small' in douter, the diode from the deep n-well to the substrate in the isolated p-well xota.xdw1, and the CI run gave no figure for protocol_typical. Damping the trapezoidal rule (xmu 0.45, 0.4) or trtol 30 moved the stop to 318 us, 422 us and 1.32 ms (xdw3), and looser chgtol runs through but puts the fast level 0.4 to 0.9 mV off the tight copy. The deck now integrates with Gear, which runs through (recovery 414.2 us at tt) and holds the fast level within 0.22 mV of the tight copy at tt, typical_hot and fast_hot_low, at 466,652 time points against the 330,000 of protocol_points (doc/model_runs.rst, "Protocol deck against its tight copy").

@@ -123,7 +123,7 @@ The transistor pole_fast bench at fast_hot reads 2.110e-3, against the model's 2
 Protocol deck against its tight copy
 ------------------------------------
 
-The protocol deck now runs at reltol 1e-3 with chgtol 1e-17 and trtol 100. Its copy at trapezoidal reltol 1e-5 and trtol 7 is the reference for the fast level and the baseline, and both must agree within 0.3 mV. ``make protocol_agreement CORNER=X`` runs the two side by side (``signoff sim signoff/fastpole.toml protocol_lead protocol_tight --corner X --at t_stop=182u -j 2``), each stopped 2 us into the pulse. These are transistor runs of the whole channel with the sequencer in d_cosim, the cells on their schematics and the scnet array extracted from its layout, made by hand outside CI on the circuit as committed with this section. The baseline is the readout output less vref, and the lead step is the fast level over the last 10 us before the pulse less that baseline.
+The protocol deck runs at reltol 1e-3 with chgtol 1e-17, trtol 100 and Gear integration. Its copy at trapezoidal reltol 1e-5 and trtol 7 is the reference for the fast level and the baseline, and both must agree within 0.3 mV. ``make protocol_agreement CORNER=X`` runs the two side by side (``signoff sim signoff/fastpole.toml protocol_lead protocol_tight --corner X --at t_stop=182u -j 2``), each stopped 2 us into the pulse. These are transistor runs of the whole channel with the sequencer in d_cosim, the cells on their schematics and the scnet array extracted from its layout, with S1 and S2 on their vref well, made by hand outside CI. The baseline is the readout output less vref, and the lead step is the fast level over the last 10 us before the pulse less that baseline.
 
 .. list-table::
    :header-rows: 1
@@ -135,25 +135,25 @@ The protocol deck now runs at reltol 1e-3 with chgtol 1e-17 and trtol 100. Its c
      - Processor time, deck / tight (s)
      - Accepted points, deck / tight
    * - tt
-     - -0.416 / -0.422
-     - 0.488 / 0.415
-     - +0.073
-     - 99.7 / 432.3
-     - 36,470 / 170,189
+     - -0.519 / -0.505
+     - 0.317 / 0.475
+     - -0.158
+     - 104.3 / 436.1
+     - 48,183 / 170,270
    * - typical_hot
-     - -0.810 / -0.858
-     - 1.047 / 0.846
-     - +0.200
-     - 102.3 / 439.5
-     - 37,760 / 171,288
+     - -0.500 / -0.491
+     - 0.294 / 0.465
+     - -0.171
+     - 97.2 / 418.7
+     - 45,302 / 171,550
    * - fast_hot_low
-     - -0.569 / -0.561
-     - 0.384 / 0.569
-     - -0.185
-     - 96.0 / 430.2
-     - 37,045 / 159,524
+     - -0.368 / -0.365
+     - 0.134 / 0.350
+     - -0.217
+     - 103.0 / 387.4
+     - 49,195 / 159,700
 
-Every figure agrees within 0.3 mV, and the largest difference is the lead step at typical_hot, 0.20 mV, so the deck stays as it is. Each pair of runs took about 7.3 minutes of wall time on two cores.
+Every figure agrees within 0.3 mV, the largest difference being the lead step at fast_hot_low, 0.22 mV. The same deck with trapezoidal integration stopped with 'timestep too small' in a deep n-well diode of the amplifier's isolated p-wells at 90 us (tt), and, with xmu 0.45 or 0.4, at 318 us and 1.32 ms. At chgtol 1e-16 it read a lead step of 0.043 mV at tt (0.43 mV off), and at the default chgtol with trtol 30 -0.024, -0.372 and 1.227 mV at tt, typical_hot and fast_hot_low (0.50 to 0.88 mV off). Gear costs points: the whole protocol at tt takes 466,652 accepted points and 1,126 s, where trapezoidal integration took about 308,000, so protocol_points stands in signoff/pending.
 
 Pulse to ground and the corner with the least margin
 ----------------------------------------------------

@@ -95,9 +95,9 @@ doc/datasheet.rst is the IP's datasheet, written by `make datasheet RUN=BUILD_DI
 
 ## Off the sign-off corners
 
-`make crossings` writes doc/crossings.rst. It reads the current into x at every point of the grid of process (ss, tt, ff, and the skewed sf and fs with typical passives), supply (1.08, 1.2, 1.32 V) and temperature (0, 27, 70 C) under two solver set-ups, and runs every short bench at three crossings: slow and cold at high supply, and both crossings of passives against transistors. Every row is met at the three crossings. Over ss, tt and ff the grid runs from -1.82 to 1.80 pA, inside the 2 pA row. The skewed processes are outside it at all 18 of their points, from -6.75 pA (sf, 1.32 V, 27 C) to +3.95 pA (fs, 1.32 V, 70 C), since the amplifier's null follows two NMOS Vgs while the gate current it cancels is the PMOS pair's.
+`make crossings` writes doc/crossings.rst. It reads the current into x at every point of the grid of process (ss, tt, ff, and the skewed sf and fs with typical passives), supply (1.08, 1.2, 1.32 V) and temperature (0, 27, 70 C) under two solver set-ups, and runs every short bench at three crossings: slow and cold at high supply, and both crossings of passives against transistors. The record was made before the project's rows on the current into x and the step were tightened from 2 pA and 1.6 mV to 0.7 pA and 0.7 mV, so it prints the old limits. Over ss, tt and ff the grid runs from -0.65 to +0.67 pA. At the crossings ff, 1.08 V, 70 C with slow passives reads -0.99 pA and ss, 1.08 V, 0 C with fast passives +0.93 pA (step -0.60 and +0.70 mV), outside the 0.7 pA row, since the bias current moves with the resistors and the null with it. The model there (`signoff sim CONFIG model --corner ff_wcs` and `ss_bcs`, CONFIG being the crossings' build configuration) recovers at 398.2 and 402.4 us. The skewed processes miss at most of their points, from -6.90 pA (sf, 1.32 V, 70 C) to +2.57 pA (fs, 1.32 V, 70 C), since the amplifier's null follows two NMOS Vgs while the gate current it cancels is the PMOS pair's. signoff/pending holds them (input_current_aim and input_current_skewed), and doc/attempts/input_current_skewed.md records three attempts.
 
-At the grid's three points furthest from zero of each sign `make crossings` also runs the step and model benches, and the model again with the pulse to ground. Every one of the six is at a skewed corner, and every step misses the 1.6 mV row: 2.73, 2.56 and -8.07 mV at fs, 70 C and 1.32, 1.2 and 1.08 V, and -4.43, -4.34 and -4.08 mV at sf, 1.32 V and 27, 70 and 0 C. The model fails recovery at each of them with one polarity or the other, from 1020 to 1480 us. The run took 32.8 minutes of wall time and 96.3 processor minutes on 4 cores. At fast_hot_low the transistor protocol (`make protocol CORNER=fast_hot_low`) recovers at 420.6 us against the model's 399.4 us. Its step of 2.40 mV is mostly the solver's, since a 200 us copy of the deck at tolerances that cost five times as much reads 0.57 mV there (doc/failures.rst, "Protocol's fast level at fast_hot_low set by its tolerances").
+At the grid's three points furthest from zero of each sign `make crossings` also runs the step and model benches, and the model again with the pulse to ground. Every one of the six is at a skewed corner. The steps read -10.94, -9.85 and +1.83 mV at fs, 70 C and 1.32, 1.2 and 1.08 V, and -4.79, -4.51 and -4.06 mV at sf, 1.32 V, 70 C, 1.2 V, 70 C and 1.32 V, 27 C. At fs and high supply the step comes from a clocked leak of about -15 pA in the extracted scnet that the operating point does not show (doc/failures.rst, "Clocked leak in scnet at fs and high supply"). The model recovers at 340 to 420 us with the pulse to VDD at all six and fails with the pulse to ground at five of them, from 1260 to 1860 us. The run took 22.8 minutes of wall time and 67.2 processor minutes on 4 cores.
 
 With the digital supply at 1.08 V and the channel at fast_hot (`--at vdig=1.08`), psrr_1k reads 45.37 dB and recovery_fast 23.08 mV. In the fast window the channel draws 27.9 uW at tt (the power bench's power_fast_uw), and `make fast_window` reads supply rejection at 1 kHz with the 5 MHz clock as 46.2 dB (vss) and 74.0 dB (vdd) at tt. That make target takes about 22 processor minutes a rail, so no CI row holds it. The input pair's forward-biased well, with the kit's vertical PNP placed at the pair, moves no row (doc/model_runs.rst, "Input pair well and its vertical PNP").
 
