@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design, and the first whole channel was reviewed again once it ran. The tables keep each failing case, its severity, the fix and the run that covers it, with the result. The first two tables keep the figures of the runs that closed each case, on the design as it then stood, and later changes have moved some of them; the README holds the figures of the last run. The figures of the third table, unless stated, come from the CI run of 2026-12-23 that the README names, on a clean clone (`signoff run signoff/fastpole.toml`, SIGNOFF PASS). In every run scnet is extracted from its layout and the other cells are on the schematic.
+The plan was reviewed against the specification before design, and the first whole channel was reviewed again once it ran. The tables keep each failing case, its severity, the fix and the run that covers it, with the result. The first three tables keep the figures of the runs that closed each case, on the design as it then stood, and later changes have moved some of them; the README holds the figures of the last run. The figures of the third table, unless stated, come from the CI run of 2026-12-23 at 12:53 on a clean clone (`signoff run signoff/fastpole.toml`, SIGNOFF PASS, four corners), and those of the fourth from the CI run that the README names. In every run scnet is extracted from its layout and the other cells are on the schematic.
 
 Review of the plan
 ------------------
@@ -149,3 +149,29 @@ The channel with scnet drawn, the model, the sequencer's flow and the datasheet 
      - minor
      - The power deck also reads the fast window, two benches read supply rejection with the 5 MHz clock, and every bench takes its digital supply from the parameter vdig.
      - power_fast_uw: 27.9 uW at tt, against 27.1 uW in readout. `make fast_window`: 46.2 dB (vss) and 74.0 dB (vdd) at tt with the 5 MHz clock, outside CI since each rail takes about 22 processor minutes. At fast_hot with `--at vdig=1.08`: psrr_1k 45.37 dB and recovery_fast 23.08 mV.
+
+Review of the four-corner channel
+---------------------------------
+
+The channel signed off at four corners was read again as netlists and traces, with the model run off the sign-off corners, the kit's skewed processes among them, and the current into x forced to set values. The fifth sign-off corner typical_hot (tt, 1.32 V, 70 C) came from this review.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Fix
+     - Run and result
+   * - R27. Recovery failed at typical_hot: the model read 980 us with a late peak of 10.25 mV, while the current into x (+1.64 pA) and the step (1.20 mV) met their rows. The model bench gave no figure at ss, 1.32 V, 70 C, and the whole-channel protocol could not judge a step under 1 mV.
+     - serious
+     - S1 and S2's PMOS sit in an n-well on vref and are 0.35 um wide, which removes their junction leakage into x. The project's rows hold the current into x within 0.7 pA and the step within 0.7 mV, inside the model's budget with the current forced (-0.84 to +0.85 mV at typical_hot, -1.12 to +1.04 mV at fast_hot, either polarity). The model takes the pulse's polarity. Its pole run takes 4 ns clock edges. The protocol deck runs at chgtol 1e-17 and Gear integration, and make protocol_agreement compares its fast level with a tight copy.
+     - recovery_protocol at typical_hot: 425.8 us with a late peak of 9.74 mV (980 us before), and 414.0 us with the pulse to ground. The transistor protocol there reads 425.6 and 414.2 us (`make protocol_typical_hot`). input_current: 0.41, 0.54, -0.31, -0.20 and 0.40 at tt, slow_cold, fast_hot, fast_hot_low and typical_hot pA. baseline_step: 0.58, 0.47, -0.02, 0.16 and 0.58 mV. The protocol deck's fast level lies within 0.16, 0.17 and 0.22 mV of its tight copy at tt, typical_hot and fast_hot_low (doc/model_runs.rst). The grid's worst points and the crossings run the model (doc/crossings.rst).
+   * - R28. The null on the pair's gate current rests on N and P tracking: at the kit's skewed corners the current into x reached +3.95 pA (fs) and -6.75 pA (sf).
+     - serious
+     - Three recorded attempts (doc/attempts/input_current_skewed.md). The vref well is kept. A fold level from PMOS diodes holds the operating point at sf and fs within 0.85 pA on the schematic, but its mismatch spread (to 0.93 pA at typical_hot) misses the 0.7 pA row, so it is not kept. The skewed points stand in signoff/pending (input_current_skewed).
+     - `make crossings`: -0.65 to +0.67 pA over ss, tt and ff, -6.90 to +2.57 pA with sf and fs. At fs, 1.32 V, 70 C the step reads -10.94 mV from a clocked leak in the extracted scnet (doc/failures.rst), and the model fails with one polarity at each of the six worst points. input_current_mismatch at typical_hot: 0.16 to 0.53 pA over 10 samples, and the model recovers at the mean and 3 sigma either side (doc/model_runs.rst).
+   * - R29. A digital side that is powered but not yet reset can stimulate.
+     - minor
+     - The README and the datasheet state that rst_n must be held low while the digital supply comes up, and claim only that an unpowered digital side, or one held in reset, stimulates nothing.
+     - None to run; the README and the datasheet were read.
+

@@ -114,9 +114,9 @@ At the grid point with the largest step (tt, 1.08 V, 70 C, where the step bench 
 Against the transistors
 -----------------------
 
-The transistor protocol bench at tt in the same CI run recovers at 413.4 us, with a late peak of 8.60 mV and a step of 0.50 mV from the readout baseline to the fast level before the pulse. The model gives 415.0 us, 8.81 mV and 0.48 mV. Interpolated onto the transistor run's period ends, the model's period means lie above the transistors' by 0.23 mV on average and at most 0.63 mV from 200 us after the pulse to the window's close, by at most 0.24 mV from the close to 1.5 ms, and by at most 0.09 mV from 1.5 ms to 3 ms. The model errs on the side of a late recovery.
+The transistor protocol bench at tt in the CI run that the README names recovers at 414.2 us, with a late peak of 8.69 mV and a step of 0.32 mV from the readout baseline to the fast level before the pulse. The model gives 416.2 us and 8.90 mV, with a step of 0.58 mV from the step bench. The tight copy of the protocol deck puts the step at 0.47 mV ("Protocol deck against its tight copy"). The model errs on the side of a late recovery.
 
-At fast_hot_low the transistor protocol (``make protocol CORNER=fast_hot_low``, outside CI) recovers at 420.6 us with a late peak of 9.15 mV and a step of 2.40 mV, against the model's 399.4 us, 7.73 mV and 0.44 mV. Recovery differs by 5%, but the step by more than the 10% that would call for the model to be mended, so the step was chased first. A 200 us copy of the protocol deck at trapezoidal reltol 1e-5 and trtol 7 puts the fast level 0.57 mV above the readout one, against 2.39 mV at the deck's own set-up (reltol 1e-3, trtol 30), and the step bench reads 0.44 mV there. The difference is the protocol deck's tolerances rather than the model (doc/failures.rst, "Protocol's fast level at fast_hot_low set by its tolerances"), so the model stays as it is, and the transistor figure at that corner is the pessimistic one.
+On the earlier amplifier, with the switches' well on vdd and the trapezoidal deck, the following was run. At fast_hot_low the transistor protocol (``make protocol CORNER=fast_hot_low``, outside CI) recovers at 420.6 us with a late peak of 9.15 mV and a step of 2.40 mV, against the model's 399.4 us, 7.73 mV and 0.44 mV. Recovery differs by 5%, but the step by more than the 10% that would call for the model to be mended, so the step was chased first. A 200 us copy of the protocol deck at trapezoidal reltol 1e-5 and trtol 7 puts the fast level 0.57 mV above the readout one, against 2.39 mV at the deck's own set-up (reltol 1e-3, trtol 30), and the step bench reads 0.44 mV there. The difference is the protocol deck's tolerances rather than the model (doc/failures.rst, "Protocol's fast level at fast_hot_low set by its tolerances"), so the model stays as it is, and the transistor figure at that corner is the pessimistic one.
 
 The transistor pole_fast bench at fast_hot reads 2.110e-3, against the model's 2.106e-3 with the loop.
 
@@ -158,71 +158,67 @@ Every figure agrees within 0.3 mV, the largest difference being the lead step at
 Pulse to ground and the corner with the least margin
 ----------------------------------------------------
 
-The model takes the pulse's polarity as the sequencer's pin does: 0 pulls in to VDD through the PMOS, as the model bench does, and 1 pulls it to ground through the NMOS. These runs take the model bench at the five sign-off corners (``signoff sim signoff/fastpole.toml model noise --corner tt,slow_cold,fast_hot,fast_hot_low,typical_hot --samples 0``) and run the model on each corner's block runs with each polarity (``python3 -m fastpole.model --reuse FOLDER --set polarity=P``). They were made by hand outside CI on the amplifier as it now stands, before the pole run's clock edges went from 2 ns to 4 ns, which moves fl_error_pct only. The figures come from the model.
+The model takes the pulse's polarity as the sequencer's pin does: 0 pulls in to VDD through the PMOS, as the model bench does, and 1 pulls it to ground through the NMOS. The figures below come from the model on the block runs of the CI run that the README names (``make margin RUN=build`` in its clone), with S1 and S2 on their vref well. The pulse to ground leaves a residue of the other sign, so a positive baseline step adds to the late peak after a pulse to VDD and takes from it after a pulse to ground, and a negative step does the reverse. The grid's worst points therefore run with both polarities (doc/crossings.rst).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Current into x, operating point (pA)
-     - Step run (mV)
+     - ix_pa (pA)
      - Polarity 0: recovery (us) / late peak (mV)
      - Polarity 1: recovery (us) / late peak (mV)
+     - Least margin (%)
    * - tt
-     - 0.149
-     - 0.484
-     - 415.0 / 8.81
-     - 405.4 / 8.01
+     - 0.37
+     - 416.2 / 8.90
+     - 404.2 / 7.93
+     - 7.5
    * - slow_cold
-     - 0.553
-     - 0.433
-     - 408.2 / 8.11
-     - 399.4 / 7.40
+     - 0.55
+     - 408.4 / 8.14
+     - 398.8 / 7.36
+     - 9.2
    * - fast_hot
-     - -0.343
-     - 0.145
-     - 416.8 / 9.13
-     - 414.0 / 8.91
+     - -0.27
+     - 415.4 / 9.03
+     - 415.6 / 9.04
+     - 7.6
    * - fast_hot_low
-     - 0.247
-     - 0.436
-     - 399.4 / 7.73
-     - 390.8 / 7.02
+     - -0.21
+     - 397.0 / 7.55
+     - 393.4 / 7.24
+     - 11.8
    * - typical_hot
-     - 1.639
-     - 1.205
-     - 980 / 10.25
-     - 408.2 / 8.25
+     - 0.45
+     - 425.8 / 9.74
+     - 414.0 / 8.77
+     - 2.6
 
-The pulse to ground leaves a residue of the other sign (-6.29 mV at 450 us at tt, against +7.25 mV). A positive baseline step adds to the late peak after a pulse to VDD and takes from it after a pulse to ground, and every step in the table is positive, so the pulse to ground recovers sooner at every corner. A negative step would reverse that, which is why the grid's worst points run with both polarities (doc/crossings.rst). At tt the model's 405.4 us with the pulse to ground compares with 404.8 us from the transistor protocol (``signoff sim signoff/fastpole.toml protocol --corner tt --at polarity=1``, doc/failures.rst, "Protocol judged on sp alone").
-
-typical_hot has the least margin: the pulse to VDD fails there, since its late peak passes 10 mV and recovery moves out to 980 us. Of the four corners that pass, fast_hot has the least, 33.2 us and 0.87 mV. The row input_current_mismatch therefore takes its ten samples at typical_hot. ``signoff sim signoff/fastpole.toml noise --samples 10`` reads them from 1.36 to 1.87 pA, a mean of 1.597 pA and a sigma of 0.157 pA, every one inside 2 pA. With the operating point's current into x forced to the mean and to 3 sigma either side of it, and the clocked part left as the step run gave it, the model reads:
+typical_hot has the least margin, 2.6% on its late peak with the pulse to VDD, so the row input_current_mismatch takes its ten samples there. They read from 0.16 to 0.53 pA, a mean of 0.374 pA and a sigma of 0.139 pA. With the operating point's current into x forced to the mean and to 3 sigma either side of it, and the clocked part left as the step run gave it, the model reads:
 
 .. list-table::
    :header-rows: 1
 
-   * - Current into x at typical_hot
-     - pA
+   * - Current into x
+     - ix_pa (pA)
      - Polarity 0: recovery (us) / late peak (mV)
      - Polarity 1: recovery (us) / late peak (mV)
    * - mean - 3 sigma
-     - 1.13
-     - 428.2 / 9.92
-     - 411.8 / 8.58
-   * - as measured
-     - 1.64
-     - 980 / 10.25
-     - 408.2 / 8.25
+     - -0.04
+     - 421.8 / 9.42
+     - 417.6 / 9.08
    * - mean
-     - 1.60
-     - 960 / 10.22
-     - 408.6 / 8.28
+     - 0.37
+     - 425.2 / 9.69
+     - 414.6 / 8.82
    * - mean + 3 sigma
-     - 2.07
-     - 1020 / 10.52
-     - 405.2 / 7.98
+     - 0.79
+     - 428.8 / 9.96
+     - 411.4 / 8.55
 
-With the pulse to VDD, typical_hot passes only at the low end of the spread, with 0.08 mV left on the late peak, so on this amplifier the recovery row misses there whatever the mismatch. The pulse to ground passes over the whole spread. ``make margin RUN=FOLDER`` repeats these runs from any folder that holds the model bench at the five corners and the row's samples, such as a sign-off run (``make margin RUN=build``) or ``signoff sim signoff/fastpole.toml model noise --samples 10 --out FOLDER``. It prints both tables and the corner with the least margin, which it takes as the smaller of the recovery and late peak margins, each as a share of its limit, over both polarities. It fails when the samples ran at another corner.
+The model recovers over the whole spread with either polarity, with 0.04 mV left on the late peak at mean + 3 sigma with the pulse to VDD. ``make margin RUN=FOLDER`` repeats these runs from any folder that holds the model bench at the five corners and the row's samples, such as a sign-off run (``make margin RUN=build``) or ``signoff sim signoff/fastpole.toml model noise --samples 10 --out FOLDER``. It prints both tables and the corner with the least margin, which it takes as the smaller of the recovery and late peak margins, each as a share of its limit, over both polarities. It fails when the samples ran at another corner.
+
+The transistor protocol at typical_hot (``make protocol_typical_hot``, Gear deck, by hand outside CI on the circuit of the README's run) recovers at 425.6 us with a late peak of 9.69 mV after the pulse to VDD, and at 414.2 us with 8.79 mV after the pulse to ground, against the model's 425.8 us / 9.74 mV and 414.0 us / 8.77 mV. Its fast level before the pulse is 0.29 mV above the readout baseline, against the model's step of 0.58 mV and 0.47 mV from the tight copy of the deck (above). Recovery agrees within 0.1%, and the step within 0.3 mV of the model.
 
 Budget of the current into x
 ----------------------------
