@@ -123,15 +123,15 @@ The transistor pole_fast bench at fast_hot reads 2.110e-3, against the model's 2
 Protocol deck against its tight copy
 ------------------------------------
 
-The protocol deck runs at reltol 1e-3 with chgtol 1e-17, trtol 100 and Gear integration. Its copy at trapezoidal reltol 1e-5 and trtol 7 is the reference for the fast level and the baseline, and both must agree within 0.3 mV. ``make protocol_agreement CORNER=X`` runs the two side by side (``signoff sim signoff/fastpole.toml protocol_lead protocol_tight --corner X --at t_stop=182u -j 2``), each stopped 2 us into the pulse. These are transistor runs of the whole channel with the sequencer in d_cosim, the cells on their schematics and the scnet array extracted from its layout, with S1 and S2 on their vref well, made by hand outside CI. The baseline is the readout output less vref, and the lead step is the fast level over the last 10 us before the pulse less that baseline.
+The protocol deck runs at reltol 1e-3 with chgtol 1e-17, trtol 100 and Gear integration. Its copy at trapezoidal reltol 1e-5 and trtol 7 is the reference for the fast level and the baseline, and both must agree within 0.3 mV. ``make protocol_agreement CORNER=X`` runs the two side by side (``signoff sim signoff/fastpole.toml protocol_lead protocol_tight --corner X --at t_stop=182u -j 2``), each stopped 2 us into the pulse. These are transistor runs of the whole channel with the sequencer in d_cosim, the cells on their schematics and the scnet array extracted from its layout, with S1 and S2 on their vref well, made by hand outside CI. The baseline is the readout output less vref, and the fast-level step is the fast level over the last 10 us before the pulse less that baseline.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Baseline, deck / tight (mV)
-     - Lead step, deck / tight (mV)
-     - Lead step difference (mV)
+     - Fast-level step (lead_step_mv), deck / tight (mV)
+     - Fast-level step difference (mV)
      - Processor time, deck / tight (s)
      - Accepted points, deck / tight
    * - tt
@@ -153,7 +153,7 @@ The protocol deck runs at reltol 1e-3 with chgtol 1e-17, trtol 100 and Gear inte
      - 103.0 / 387.4
      - 49,195 / 159,700
 
-Every figure agrees within 0.3 mV, the largest difference being the lead step at fast_hot_low, 0.22 mV. The same deck with trapezoidal integration stopped with 'timestep too small' in a deep n-well diode of the amplifier's isolated p-wells at 90 us (tt), and, with xmu 0.45 or 0.4, at 318 us and 1.32 ms. At chgtol 1e-16 it read a lead step of 0.043 mV at tt (0.43 mV off), and at the default chgtol with trtol 30 -0.024, -0.372 and 1.227 mV at tt, typical_hot and fast_hot_low (0.50 to 0.88 mV off). Gear costs points: the whole protocol at tt takes 466,652 accepted points and 1,126 s, where trapezoidal integration took about 308,000, so protocol_points stands in signoff/pending.
+Every figure agrees within 0.3 mV, the largest difference being the fast-level step at fast_hot_low, 0.22 mV. The same deck with trapezoidal integration stopped with 'timestep too small' in a deep n-well diode of the amplifier's isolated p-wells at 90 us (tt), and, with xmu 0.45 or 0.4, at 318 us and 1.32 ms. At chgtol 1e-16 it read a fast-level step of 0.043 mV at tt (0.43 mV off), and at the default chgtol with trtol 30 -0.024, -0.372 and 1.227 mV at tt, typical_hot and fast_hot_low (0.50 to 0.88 mV off). Gear costs points: the whole protocol at tt takes 466,652 accepted points and 1,126 s, where trapezoidal integration took about 308,000, so protocol_points stands in signoff/pending.
 
 Pulse to ground and the corner with the least margin
 ----------------------------------------------------
