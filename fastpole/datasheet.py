@@ -616,7 +616,7 @@ SEQUENCER_PORTS = [
     ("sp, sn", "out", "Stimulation gates to the channel"),
     ("fast", "out", "High while the window is open"),
     ("busy", "out", "High while a sequence runs"),
-    ("en", "out", "Stimulation enable, high from the start of a sequence until one cycle after the pulse"),
+    ("en", "out", "Stimulation enable, high from the start of a sequence until the window closes (one master cycle after the pulse when tail_us is 0)"),
 ]
 
 OPERATION = """\

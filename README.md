@@ -23,7 +23,7 @@ Eskar-Fastpole is the recording front end for one electrode of a microelectrode 
 | fastpole | hand-written SPICE channel | netlist/fastpole.spice |
 | sequencer | SystemVerilog, run in ngspice through d_cosim, routed by the stock OpenROAD flow | rtl/sequencer.sv, flow/ |
 
-The channel's pins are `in out vref ck sp sn en vdd vss`. The stimulation PMOS conducts only while en is high with sp/sn = 0/0, and the NMOS only while en is high with sp/sn = 1/1, so the pair never conducts together, and a digital side that is unpowered (every input at 0 V) or held in reset stimulates nothing. Readout is sp/sn = 1/0. The sequencer drives en high from the start of a sequence until one master cycle after the pulse, and holds it low while rst_n is low and after reset. Its flip-flops come up in an unknown state, so rst_n must be held low while the digital supply comes up. Between the supply coming up and the first reset, en, sp and sn could otherwise hold a stimulating code.
+The channel's pins are `in out vref ck sp sn en vdd vss`. The stimulation PMOS conducts only while en is high with sp/sn = 0/0, and the NMOS only while en is high with sp/sn = 1/1, so the pair never conducts together, and a digital side that is unpowered (every input at 0 V) or held in reset stimulates nothing. Readout is sp/sn = 1/0. The sequencer drives en high from the start of a sequence until the window closes, or until one master cycle after the pulse when tail_us is 0, and holds it low while rst_n is low and after reset. Its flip-flops come up in an unknown state, so rst_n must be held low while the digital supply comes up. Between the supply coming up and the first reset, en, sp and sn could otherwise hold a stimulating code.
 
 The input pair keeps its 100u/2u devices for flicker noise. Their gate current is nulled by the folded first stage, whose fold nodes hold the pair's drains where the drain-overlap part cancels the rest. The drain-gate voltage of that null depends on process and temperature but not on supply, so the fold devices sit in isolated p-wells on their own sources, where body effect cannot pull the fold level down at low supply. The pair's well hangs one Vsg below the common source. The Miller capacitor is 1.0 pF with a 50 kOhm nulling resistor (doc/failures.rst, "Input pair gate current", "Current into x at low supply" and the notes between them).
 
